@@ -1,0 +1,130 @@
+"""Step bench: the whole filter on transistors, clocked by the running sequencer.
+
+Two frames of reset, two frames before the step and 48 after. The output is read once a frame
+while it is held, and compared with the ideal response of the mapped coefficients.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import mapping  # noqa: E402
+import measure  # noqa: E402
+
+TICK = 1.5625e-6
+TICKS_PER_FRAME = 40
+FRAME = TICK * TICKS_PER_FRAME
+RESET_RELEASE = 80 * TICK            # between clock edges, which fall on half ticks
+FIRST_FRAME = 78.5 * TICK            # tick 0 of T in the frame that the release lets run
+STEP_FRAME = 2                       # first frame whose input sample holds the step
+SAMPLES = 48
+
+
+def frame_start(frame):
+    return FIRST_FRAME + frame * FRAME
+
+
+def read_instant(frame):
+    """Output of a frame, read at tick 4 of the next frame's T, while it is held."""
+    return frame_start(frame + 1) + 4 * TICK
+
+
+STEP_TIME = frame_start(STEP_FRAME - 1) + 20 * TICK
+STOP_TIME = read_instant(STEP_FRAME + SAMPLES - 1) + 2 * TICK
+
+BENCH = """\
+* bench
+vsupply vdd 0 {{vdd}}
+vvcm vcm_source 0 {{vcm}}
+rvcm vcm_source vcm 1k
+vin in_source 0 pwl(0 {{vcm}} {step} {{vcm}} {step_end} {{vcm + {amplitude}}})
+rin in_source vin 10k
+vclk clk_source 0 pulse(0 {{vdd}} {clock_delay} 2n 2n {clock_high} {tick})
+rclk clk_source clk 100
+cclk clk 0 20f
+vrst rst_source 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+rrst rst_source rst_n 1k
+crst rst_n 0 20f
+xdut vdd 0 vcm vin clk rst_n vout vetmux_biquad
+xload vout 0 cap_cmim w=57.6u l=57.6u
+
+.control
+save v(vout) vsupply#branch
+tran 50n {stop}
+wrdata step.txt v(vout) vsupply#branch
+.endc
+.end
+"""
+
+FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|cannot open")
+
+
+def deck(header, netlist, amplitude):
+    top = (ROOT / "spice/vetmux_biquad.spice").read_text().replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp")
+    Path("vetmux_biquad.spice").write_text(top)
+    return "\n".join([
+        "vetmux-biquad step response",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "spice/core.spice"}"',
+        f'.include "{ROOT / "spice/biquad.spice"}"',
+        '.include "vetmux_biquad.spice"',
+        BENCH.format(step=STEP_TIME, step_end=STEP_TIME + 100e-9, amplitude=amplitude, clock_delay=TICK / 2 - 1e-9,
+                     clock_high=TICK / 2 - 2e-9, tick=TICK, release=RESET_RELEASE, release_end=RESET_RELEASE + 10e-9,
+                     stop=STOP_TIME),
+    ])
+
+
+def figures(time, vout, supply, vcm, amplitude):
+    outputs = measure.sample(time, vout, [read_instant(frame) for frame in range(STEP_FRAME, STEP_FRAME + SAMPLES)])
+    before = measure.sample(time, vout, [read_instant(STEP_FRAME - 1)])[0]
+    ideal = mapping.step_response(SAMPLES)
+    result = {"offset_mv": (before - vcm) * 1e3,
+              "idd_ua": -measure.frame_average(time, supply, frame_start(STEP_FRAME), SAMPLES) * 1e6}
+    if amplitude:
+        result["error_pct"] = measure.step_error_pct(outputs, before, amplitude, ideal)
+    else:
+        result["drift_mv"] = float(max(abs(outputs - before))) * 1e3
+    return result, outputs - before, ideal * amplitude
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="step response of the whole filter")
+    parser.add_argument("--amplitude", type=float, default=0.2, help="step in volts; 0 runs the drift check")
+    arguments = parser.parse_args(argv)
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vcm = float(os.environ["SIGNOFF_VCM"])
+    except KeyError as missing:
+        sys.exit(f"step: {missing} is not set; run this bench through signoff")
+    os.chdir(folder)
+    link = Path("sequencer.vvp")
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/rtl/sequencer.vvp")
+    Path("step.cir").write_text(deck(header, netlist, arguments.amplitude))
+    Path("step.txt").unlink(missing_ok=True)
+    with open("ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "step.cir"], stdout=log, stderr=subprocess.STDOUT)
+    text = Path("ngspice.log").read_text(errors="replace")
+    if done.returncode or FATAL.search(text):
+        found = FATAL.search(text)
+        sys.exit(f"step: ngspice failed (exit {done.returncode}{', ' + found[0].strip() if found else ''}); see {folder}/ngspice.log")
+    time, (vout, supply) = measure.read_wrdata("step.txt", 2)
+    result, measured, ideal = figures(time, vout, supply, vcm, arguments.amplitude)
+    with open("samples.csv", "w") as table:
+        table.write("frame,measured_v,ideal_v\n")
+        for frame, (got, wanted) in enumerate(zip(measured, ideal)):
+            table.write(f"{frame},{got:.6e},{wanted:.6e}\n")
+    print("idd_ua leaves out the sequencer logic, which runs in d_cosim")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+`timescale 1ns / 1ps
+
+// Switch controls of the multiplexed biquad. A frame is five phases (T, T1 to T4) of eight
+// ticks; every control is registered, so each changes on a clock edge and never glitches.
+module sequencer (
+    input  logic [1:0]  in,   // {rst_n, clk}
+    output logic [14:0] ctrl
+);
+
+    localparam int E1_SHORT = 0;
+    localparam int CIN_SUM  = 1;
+    localparam int CIN_VCM  = 2;
+    localparam int CIN_VIN  = 3;
+    localparam int E2_SHORT = 4;
+    localparam int E4_SHORT = 5;
+    localparam int E3_SHORT = 6;
+    localparam int C3A      = 7;
+    localparam int SECTION1 = 8;   // SECTION1 + i - 1 for section i
+    localparam int CI4_VCM  = 12;
+    localparam int CI4_SUM  = 13;
+    localparam int HOLD     = 14;
+
+    localparam logic [14:0] RESET_STATE = 15'b001_1111_1111_0111;
+
+    logic clk, rst_n;
+    assign clk   = in[0];
+    assign rst_n = in[1];
+
+    logic [2:0] tick, next_tick;
+    logic [2:0] phase, next_phase;
+    logic [14:0] next_ctrl;
+
+    always_comb begin
+        next_tick  = tick + 3'd1;
+        next_phase = phase;
+        if (tick == 3'd7)
+            next_phase = (phase == 3'd4) ? 3'd0 : phase + 3'd1;
+    end
+
+    function automatic logic [14:0] controls(input logic [2:0] p, input logic [2:0] t);
+        logic [14:0] c;
+        logic input_phase, compute, early, settle;
+        input_phase = (p == 3'd0);
+        compute     = (p != 3'd0);
+        early       = (t == 3'd1) || (t == 3'd2);
+        settle      = (t >= 3'd3);
+        c = '0;
+        c[E1_SHORT] = input_phase && t >= 3'd1 && t <= 3'd3;
+        c[CIN_SUM]  = input_phase && t >= 3'd1;
+        c[CIN_VCM]  = input_phase && t >= 3'd1 && t <= 3'd3;
+        c[CIN_VIN]  = input_phase && t >= 3'd5;
+        c[E2_SHORT] = early;
+        c[E4_SHORT] = early;
+        c[E3_SHORT] = input_phase && early;
+        c[C3A]      = (input_phase && t >= 3'd1 && t <= 3'd3) || (p == 3'd4 && settle);
+        for (int i = 1; i <= 4; i++)
+            c[SECTION1 + i - 1] = (p == 3'(i)) && settle;
+        c[CI4_VCM]  = (compute && early) || (input_phase && t >= 3'd1);
+        c[CI4_SUM]  = compute && settle;
+        c[HOLD]     = (p == 3'd4) && t >= 3'd5;
+        return c;
+    endfunction
+
+    assign next_ctrl = controls(next_phase, next_tick);
+
+    // reset holds tick 1 of T with every array capacitor connected, which clears all stored charge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tick  <= 3'd1;
+            phase <= 3'd0;
+            ctrl  <= RESET_STATE;
+        end else begin
+            tick  <= next_tick;
+            phase <= next_phase;
+            ctrl  <= next_ctrl;
+        end
+    end
+
+endmodule

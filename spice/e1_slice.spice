@@ -1,0 +1,44 @@
+* E1 slice: the integrator E1 with C1, the input branch CIN, the local array CD1 and the shared CI4
+
+.subckt e1_slice vdd vss vcm vin ibias amp_out out e4_out
++ c1_rst c1_rst_b cin_sum cin_sum_b cin_vcm cin_vcm_b cin_vin cin_vin_b
++ ci4_vcm ci4_vcm_b ci4_sum ci4_sum_b
++ sum1 sum1_b bus1 bus1_b sum2 sum2_b bus2 bus2_b sum3 sum3_b bus3 bus3_b sum4 sum4_b bus4 bus4_b
+
+* amp_out and out are joined at the level above; the loop bench breaks E1's loop between them
+xamp vdd vss vcm summing amp_out ibias ota_e1
+xc1 summing out cap_unit
+xc1_reset out summing c1_rst c1_rst_b vdd vss tgate_reset
+
+* input branch, summing plate auto-zeroed on E1's own summing node in T
+xcin cin_top cin_bottom cap_unit
+xcin_sum cin_top summing cin_sum cin_sum_b vdd vss tgate_sum
+xcin_vcm cin_bottom vcm cin_vcm cin_vcm_b vdd vss tgate_input
+xcin_vin cin_bottom vin cin_vin cin_vin_b vdd vss tgate_input
+
+* second difference from E4, one capacitor for every section
+xci4 ci4_top e4_out cap_ci4
+xci4_vcm ci4_top vcm ci4_vcm ci4_vcm_b vdd vss tgate_reset
+xci4_sum ci4_top summing ci4_sum ci4_sum_b vdd vss tgate_sum
+
+* first difference, local
+xcd1 top1 top2 top3 top4 bottom1 bottom2 bottom3 bottom4 cd1_array
+xcd1_sum1 top1 summing sum1 sum1_b vdd vss tgate_sum
+xcd1_sum2 top2 summing sum2 sum2_b vdd vss tgate_sum
+xcd1_sum3 top3 summing sum3 sum3_b vdd vss tgate_sum
+xcd1_sum4 top4 summing sum4 sum4_b vdd vss tgate_sum
+xcd1_bus1 bottom1 out bus1 bus1_b vdd vss tgate_bus
+xcd1_bus2 bottom2 out bus2 bus2_b vdd vss tgate_bus
+xcd1_bus3 bottom3 out bus3 bus3_b vdd vss tgate_bus
+xcd1_bus4 bottom4 out bus4 bus4_b vdd vss tgate_bus
+
+* estimated wire loads
+xwire_summing summing vss cparasitic c=25f
+xwire_out out vss cparasitic c=40f
+xwire_cin_top cin_top vss cparasitic c=5f
+xwire_ci4_top ci4_top vss cparasitic c=5f
+xwire_top1 top1 vss cparasitic c=5f
+xwire_top2 top2 vss cparasitic c=5f
+xwire_top3 top3 vss cparasitic c=5f
+xwire_top4 top4 vss cparasitic c=5f
+.ends e1_slice

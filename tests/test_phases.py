@@ -1,0 +1,52 @@
+import shutil
+import subprocess
+
+import pytest
+
+import phases
+from conftest import ROOT
+
+
+def bits(on):
+    return "".join("1" if name in on else "0" for name in phases.CONTROLS)
+
+
+@pytest.fixture(scope="module")
+def dump(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    folder = tmp_path_factory.mktemp("sequencer")
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "dump.vvp"), str(ROOT / "rtl/sequencer.sv"),
+                    str(ROOT / "tests/cases/sequencer_dump.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(folder / "dump.vvp")], check=True, capture_output=True, text=True)
+    return [line.split() for line in done.stdout.splitlines() if line.startswith(("reset", "tick"))]
+
+
+def test_reset_state(dump):
+    assert dump[0] == ["reset", bits(phases.RESET)]
+
+
+def test_every_tick_matches_the_sequencer(dump):
+    expected = []
+    phase, tick = 0, 2
+    for _ in range(90):
+        expected.append(bits(phases.controls(phases.PHASES[phase], tick)))
+        tick += 1
+        if tick == phases.TICKS:
+            tick, phase = 0, (phase + 1) % len(phases.PHASES)
+    assert [word for kind, word in dump[1:]] == expected
+
+
+def test_a_changed_tick_is_seen():
+    assert bits(phases.controls("T4", 5)) != bits(phases.controls("T4", 4))
+    with pytest.raises(ValueError):
+        phases.controls("T5", 1)
+
+
+def test_no_plate_is_tied_to_two_nodes():
+    for phase in phases.PHASES:
+        for tick in range(phases.TICKS):
+            on = phases.controls(phase, tick)
+            assert not {"cin_vcm", "cin_vin"} <= on
+            assert not {"ci4_vcm", "ci4_sum"} <= on
+    assert not {"ci4_vcm", "ci4_sum"} <= phases.RESET and not {"cin_vcm", "cin_vin"} <= phases.RESET

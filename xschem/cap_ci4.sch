@@ -1,0 +1,19 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=sum}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=bus}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CI_1 model=cap_cmim w=22.305u l=22.305u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 1 {name=l3 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 0 30 0 1 {name=l4 sig_type=std_logic lab=bus}
+T {two 0.75 pf units plus a fraction} 20 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=CI_2 model=cap_cmim w=22.305u l=22.305u m=1 spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 1 {name=l5 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 120 30 0 1 {name=l6 sig_type=std_logic lab=bus}
+C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=CI_f model=cap_cmim w=13.88u l=14.14u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -30 0 1 {name=l7 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 240 30 0 1 {name=l8 sig_type=std_logic lab=bus}
+T {fraction 0.3956 of a unit, perimeter included} 260 40 0 0 0.2 0.2 {}

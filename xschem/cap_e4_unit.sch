@@ -1,0 +1,12 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=sum}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=bus}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=40.77u l=40.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 1 {name=l3 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 0 30 0 1 {name=l4 sig_type=std_logic lab=bus}
+T {e4 unit 2.5 pf, c0 is the top plate} 20 40 0 0 0.2 0.2 {}
