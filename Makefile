@@ -19,3 +19,24 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 
 clean:
 	rm -rf build
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test pytest signoff step step-drift
+test: all
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+pytest:
+	python3 -m pytest -q tests
+
+step: all
+	signoff sim signoff/vetmux_biquad.toml step --corner tt
+
+step-drift: all
+	signoff sim signoff/vetmux_biquad.toml step_drift --corner tt

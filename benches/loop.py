@@ -18,14 +18,14 @@ CONFIGURATIONS = {"t_reset": ("T", 3), "t_input": ("T", 5), "t1": ("T1", 5), "t2
 
 CONTROL = """\
 .control
-ac dec 40 100 1g
+ac dec 40 1k 1g
 let tv = -v(e1_amp_out) / v(e1_out)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 wrdata voltage.txt tv_re tv_im
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
-ac dec 40 100 1g
+ac dec 40 1k 1g
 let ti = -(1 + vinj#branch) / vinj#branch
 let ti_re = real(ti)
 let ti_im = imag(ti)
@@ -48,6 +48,11 @@ def deck(header, netlist, on):
         *phases.static_controls(on),
         phases.biquad_instance(),
         "vinj e1_out e1_amp_out dc 0 ac 1",
+        "* dc paths for the summing nodes, which hold only capacitors; poles near 20 kHz, far below the crossover, and small enough to carry the switches' leakage",
+        "rdc_e1 e1_out e1_sum 10meg",
+        "rdc_e2 e2_out e2_sum 10meg",
+        "rdc_e3 e3_out e3_sum 10meg",
+        "rdc_e4 e4_out e4_sum 10meg",
         "iinj 0 e1_amp_out dc 0 ac 0",
         "xload vout 0 cap_cmim w=57.6u l=57.6u",
         CONTROL,

@@ -63,5 +63,9 @@ def sequence_controls(steps, edge=2e-9):
     return lines
 
 
+PROBES = ("e1_sum", "e2_sum", "e2_out", "e3_sum", "e3_out", "e4_sum", "e4_out")
+
+
 def biquad_instance(amp_out="e1_amp_out", out="e1_out"):
-    return f"xbiquad vdd 0 vcm vin {amp_out} {out} vout " + " ".join(f"{name}_c" for name in CONTROLS) + " biquad"
+    nodes = ["vdd", "0", "vcm", "vin", amp_out, out, "vout", *PROBES, *(f"{name}_c" for name in CONTROLS)]
+    return "xbiquad " + " ".join(nodes) + " biquad"

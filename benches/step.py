@@ -24,6 +24,7 @@ RESET_RELEASE = 80 * TICK            # between clock edges, which fall on half t
 FIRST_FRAME = 78.5 * TICK            # tick 0 of T in the frame that the release lets run
 STEP_FRAME = 2                       # first frame whose input sample holds the step
 SAMPLES = 48
+RAMP = 5e-6                          # power-up inside the first reset frame, so no operating point is needed
 
 
 def frame_start(frame):
@@ -36,14 +37,20 @@ def read_instant(frame):
 
 
 STEP_TIME = frame_start(STEP_FRAME - 1) + 20 * TICK
-STOP_TIME = read_instant(STEP_FRAME + SAMPLES - 1) + 2 * TICK
+
+
+def stop_time(samples=SAMPLES):
+    return read_instant(STEP_FRAME + samples - 1) + 2 * TICK
+
+
+STOP_TIME = stop_time()
 
 BENCH = """\
 * bench
-vsupply vdd 0 {{vdd}}
-vvcm vcm_source 0 {{vcm}}
+vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})
+vvcm vcm_source 0 pwl(0 0 {ramp} {{vcm}})
 rvcm vcm_source vcm 1k
-vin in_source 0 pwl(0 {{vcm}} {step} {{vcm}} {step_end} {{vcm + {amplitude}}})
+vin in_source 0 pwl(0 0 {ramp} {{vcm}} {step} {{vcm}} {step_end} {{vcm + {amplitude}}})
 rin in_source vin 10k
 vclk clk_source 0 pulse(0 {{vdd}} {clock_delay} 2n 2n {clock_high} {tick})
 rclk clk_source clk 100
@@ -56,7 +63,7 @@ xload vout 0 cap_cmim w=57.6u l=57.6u
 
 .control
 save v(vout) vsupply#branch
-tran 50n {stop}
+tran 0.2u {stop} uic
 wrdata step.txt v(vout) vsupply#branch
 .endc
 .end
@@ -65,7 +72,7 @@ wrdata step.txt v(vout) vsupply#branch
 FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|cannot open")
 
 
-def deck(header, netlist, amplitude):
+def deck(header, netlist, amplitude, samples=SAMPLES):
     top = (ROOT / "spice/vetmux_biquad.spice").read_text().replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp")
     Path("vetmux_biquad.spice").write_text(top)
     return "\n".join([
@@ -75,18 +82,18 @@ def deck(header, netlist, amplitude):
         f'.include "{ROOT / "spice/core.spice"}"',
         f'.include "{ROOT / "spice/biquad.spice"}"',
         '.include "vetmux_biquad.spice"',
-        BENCH.format(step=STEP_TIME, step_end=STEP_TIME + 100e-9, amplitude=amplitude, clock_delay=TICK / 2 - 1e-9,
+        BENCH.format(ramp=RAMP, step=STEP_TIME, step_end=STEP_TIME + 100e-9, amplitude=amplitude, clock_delay=TICK / 2 - 1e-9,
                      clock_high=TICK / 2 - 2e-9, tick=TICK, release=RESET_RELEASE, release_end=RESET_RELEASE + 10e-9,
-                     stop=STOP_TIME),
+                     stop=stop_time(samples)),
     ])
 
 
-def figures(time, vout, supply, vcm, amplitude):
-    outputs = measure.sample(time, vout, [read_instant(frame) for frame in range(STEP_FRAME, STEP_FRAME + SAMPLES)])
+def figures(time, vout, supply, vcm, amplitude, samples=SAMPLES):
+    outputs = measure.sample(time, vout, [read_instant(frame) for frame in range(STEP_FRAME, STEP_FRAME + samples)])
     before = measure.sample(time, vout, [read_instant(STEP_FRAME - 1)])[0]
-    ideal = mapping.step_response(SAMPLES)
+    ideal = mapping.step_response(samples)
     result = {"offset_mv": (before - vcm) * 1e3,
-              "idd_ua": -measure.frame_average(time, supply, frame_start(STEP_FRAME), SAMPLES) * 1e6}
+              "idd_ua": -measure.frame_average(time, supply, frame_start(STEP_FRAME), samples) * 1e6}
     if amplitude:
         result["error_pct"] = measure.step_error_pct(outputs, before, amplitude, ideal)
     else:
@@ -97,7 +104,10 @@ def figures(time, vout, supply, vcm, amplitude):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="step response of the whole filter")
     parser.add_argument("--amplitude", type=float, default=0.2, help="step in volts; 0 runs the drift check")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="output samples after the step (a short run times the bench)")
     arguments = parser.parse_args(argv)
+    if not 1 <= arguments.samples <= SAMPLES:
+        sys.exit(f"step: --samples must be 1 to {SAMPLES}")
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         vcm = float(os.environ["SIGNOFF_VCM"])
@@ -107,7 +117,7 @@ def main(argv=None):
     link = Path("sequencer.vvp")
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build/rtl/sequencer.vvp")
-    Path("step.cir").write_text(deck(header, netlist, arguments.amplitude))
+    Path("step.cir").write_text(deck(header, netlist, arguments.amplitude, arguments.samples))
     Path("step.txt").unlink(missing_ok=True)
     with open("ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "step.cir"], stdout=log, stderr=subprocess.STDOUT)
@@ -116,7 +126,7 @@ def main(argv=None):
         found = FATAL.search(text)
         sys.exit(f"step: ngspice failed (exit {done.returncode}{', ' + found[0].strip() if found else ''}); see {folder}/ngspice.log")
     time, (vout, supply) = measure.read_wrdata("step.txt", 2)
-    result, measured, ideal = figures(time, vout, supply, vcm, arguments.amplitude)
+    result, measured, ideal = figures(time, vout, supply, vcm, arguments.amplitude, arguments.samples)
     with open("samples.csv", "w") as table:
         table.write("frame,measured_v,ideal_v\n")
         for frame, (got, wanted) in enumerate(zip(measured, ideal)):

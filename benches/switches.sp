@@ -46,9 +46,9 @@ print ron_sum_ohm ron_bus_ohm ron_reset_ohm ron_input_ohm
 
 tran 10p 800n
 meas tran q_open integ i(vvg) from=150n to=350n
-meas tran q_close integ i(vvg) from=550n to=750n
+meas tran q_close integ i(vvg) from=350n to=600n
 meas tran q_open2 integ i(vvg2) from=150n to=350n
-meas tran q_close2 integ i(vvg2) from=550n to=750n
+meas tran q_close2 integ i(vvg2) from=350n to=600n
 let q_inj_fc = q_open*1e15
 let q_close_fc = q_close*1e15
 let q_inj_plate_fc = q_open2*1e15

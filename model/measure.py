@@ -88,8 +88,10 @@ def phase_margin(frequency, loop):
     frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
     if frequency.size < 2 or frequency.shape != loop.shape or not np.all(np.isfinite(loop)):
         raise MeasureError("loop gain needs matching, finite frequency and gain vectors")
-    if np.real(loop[0]) <= 0:
-        raise MeasureError("the loop gain is not positive at the lowest frequency, so the loop is not negative feedback there")
+    start = np.degrees(np.angle(loop[0]))
+    if not -150 < start < 60:
+        raise MeasureError(f"the loop gain's phase at the lowest frequency is {start:.0f} deg, so the loop is not "
+                           "negative feedback there")
     level = np.log(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
     margins = []

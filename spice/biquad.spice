@@ -1,17 +1,20 @@
 * the multiplexed biquad with its bias and phase drivers; every switch is driven from a control input
+* the summing nodes and inner outputs are brought out for the loop bench's dc paths and are left open above
 
 .subckt biquad vdd vss vcm vin e1_amp_out e1_out vout
++ e1_sum e2_sum e2_out e3_sum e3_out e4_sum e4_out
 + hold_c ci4_sum_c ci4_vcm_c s4_c s3_c s2_c s1_c c3a_c e3_rst_c e4_rst_c e2_rst_c cin_vin_c cin_vcm_c cin_sum_c c1_rst_c
 
 xbias vdd vss ibias_e1 ibias_e2 ibias_e3 ibias_e4 ibias_e5 bias
 
-xe1 vdd vss vcm vin ibias_e1 e1_amp_out e1_out e4_out
+xe1 vdd vss vcm vin ibias_e1 e1_amp_out e1_out e1_sum e4_out
 + c1_rst c1_rst_b cin_sum cin_sum_b cin_vcm cin_vcm_b cin_vin cin_vin_b
 + ci4_vcm ci4_vcm_b ci4_sum ci4_sum_b
 + sum1 sum1_b bus1 bus1_b sum2 sum2_b bus2 bus2_b sum3 sum3_b bus3 bus3_b sum4 sum4_b bus4 bus4_b
 + e1_slice
 
 xcore vdd vss vcm ibias_e2 ibias_e3 ibias_e4 ibias_e5 e1_out e4_out vout
++ e2_sum e2_out e3_sum e3_out e4_sum
 + e2_rst e2_rst_b e4_rst e4_rst_b e3_rst e3_rst_b c3a_sum c3a_sum_b c3a_bus c3a_bus_b hold hold_b
 + sum1 sum1_b bus1 bus1_b sum2 sum2_b bus2 bus2_b sum3 sum3_b bus3 bus3_b sum4 sum4_b bus4 bus4_b
 + core

@@ -1,6 +1,7 @@
 * core: E2 with CD2, E4 with CD4, the inverter E3 with C3a and C3b, the track-and-hold and E5
 
 .subckt core vdd vss vcm ibias_e2 ibias_e3 ibias_e4 ibias_e5 e1_out e4_out vout
++ e2_sum e2_out e3_sum e3_out e4_sum
 + e2_rst e2_rst_b e4_rst e4_rst_b e3_rst e3_rst_b c3a_sum c3a_sum_b c3a_bus c3a_bus_b hold hold_b
 + sum1 sum1_b bus1 bus1_b sum2 sum2_b bus2 bus2_b sum3 sum3_b bus3 bus3_b sum4 sum4_b bus4 bus4_b
 

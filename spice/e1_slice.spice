@@ -1,6 +1,6 @@
 * E1 slice: the integrator E1 with C1, the input branch CIN, the local array CD1 and the shared CI4
 
-.subckt e1_slice vdd vss vcm vin ibias amp_out out e4_out
+.subckt e1_slice vdd vss vcm vin ibias amp_out out summing e4_out
 + c1_rst c1_rst_b cin_sum cin_sum_b cin_vcm cin_vcm_b cin_vin cin_vin_b
 + ci4_vcm ci4_vcm_b ci4_sum ci4_sum_b
 + sum1 sum1_b bus1 bus1_b sum2 sum2_b bus2 bus2_b sum3 sum3_b bus3 bus3_b sum4 sum4_b bus4 bus4_b

@@ -7,6 +7,7 @@
 .subckt vetmux_biquad vdd vss vcm vin clk rst_n vout
 
 xbiquad vdd vss vcm vin e1_out e1_out vout
++ e1_sum e2_sum e2_out e3_sum e3_out e4_sum e4_out
 + hold_c ci4_sum_c ci4_vcm_c s4_c s3_c s2_c s1_c c3a_c e3_rst_c e4_rst_c e2_rst_c cin_vin_c cin_vcm_c cin_sum_c c1_rst_c
 + biquad
 

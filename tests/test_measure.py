@@ -130,11 +130,19 @@ def test_phase_margin_takes_the_least_crossing_in_either_order():
         assert margin <= min(value for value in margins if value is not None) + 1e-9
 
 
+def test_phase_margin_of_an_integrating_loop():
+    frequency = np.logspace(3, 9, 3000)
+    s = 2j * np.pi * frequency
+    loop = 2 * np.pi * 1e6 / s / (1 + s / (2 * np.pi * 2e6))
+    crossing = np.sqrt((-4 + np.sqrt(32)) / 2) * 1e6  # |loop| = 1 solved by hand
+    assert measure.phase_margin(frequency, loop)[0] == pytest.approx(90 - np.degrees(np.arctan(crossing / 2e6)), abs=0.2)
+
+
 def test_phase_margin_refuses_bad_loops():
     frequency = np.logspace(1, 9, 100)
     with pytest.raises(measure.MeasureError, match="never crosses"):
         measure.phase_margin(frequency, 0.5 * np.ones(100, dtype=complex))
-    with pytest.raises(measure.MeasureError, match="not positive"):
+    with pytest.raises(measure.MeasureError, match="not negative feedback"):
         measure.phase_margin(frequency, -two_pole(frequency, 1000, 1e3, 1e6))
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(frequency[:50], two_pole(frequency, 1000, 1e3, 1e6))

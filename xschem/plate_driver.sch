@@ -23,16 +23,16 @@ C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 200 0 0 {name=x3 VDD=vdd VSS=vss prefix
 C {lab_pin.sym} -60 180 0 0 {name=l12 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -60 220 0 0 {name=l13 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 60 200 0 1 {name=l14 sig_type=std_logic lab=sum_b}
-T {x} -60 230 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 300 200 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {low only while d1 and d2 are high} -60 230 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 300 200 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 200 0 0 {name=l15 sig_type=std_logic lab=sum_b}
 C {lab_pin.sym} 340 200 0 1 {name=l16 sig_type=std_logic lab=sum}
-T {x} 240 230 0 0 0.2 0.2 {}
+T {four tgate_sum gates, sized to keep sum within 0.3 ns of sum_b} 240 230 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 0 400 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 400 0 0 {name=l17 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 40 400 0 1 {name=l18 sig_type=std_logic lab=bus_b}
-T {x} -60 430 0 0 0.2 0.2 {}
+T {four tgate_bus gates, about 4 pf} -60 430 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 300 400 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 400 0 0 {name=l19 sig_type=std_logic lab=bus_b}
 C {lab_pin.sym} 340 400 0 1 {name=l20 sig_type=std_logic lab=bus}
-T {x} 240 430 0 0 0.2 0.2 {}
+T {four tgate_bus gates} 240 430 0 0 0.2 0.2 {}

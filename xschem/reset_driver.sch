@@ -12,8 +12,8 @@ C {iopin.sym} -400 -220 0 0 {name=p5 lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 40 0 0 1 {name=l7 sig_type=std_logic lab=en_b}
-T {x} -60 30 0 0 0.2 0.2 {}
+T {four reset gates, about 0.4 pf} -60 30 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 300 0 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 0 0 0 {name=l8 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 340 0 0 1 {name=l9 sig_type=std_logic lab=en}
-T {x} 240 30 0 0 0.2 0.2 {}
+T {buffer made of two inverters} 240 30 0 0 0.2 0.2 {}

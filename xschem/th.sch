@@ -15,13 +15,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {n} 60 -10 0 0 0.2 0.2 {}
+T {narrow for hold leakage, r_on c near 0.1 us is ample in 7.8 us} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {p} 60 190 0 0 0.2 0.2 {}
+T {same width, both off with the gate at a rail} 60 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C1 model=cap_cmim w=25.565u l=25.97u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 70 0 1 {name=l15 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 400 130 0 1 {name=l16 sig_type=std_logic lab=vss}

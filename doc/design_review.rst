@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding
+below was shown with a failing case worked by hand. The table keeps the case, its severity,
+the fix taken and the test or run that now covers it. A covering run named here that is not
+yet met or not yet built stands in the open-item list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - B1
+     - E2 and E4 at three times E1's loop crossover leave 45 to 57 deg in T1, where E1 sees an
+       effective feedback of c / (1 + b1 + CI4) = 4.3, and cost 68 uA to 86 uA in E2 alone.
+     - blocker
+     - The global path is made slow against E1's local loop, with E4 slowest (see O1).
+     - ``e1_loop`` and ``e1_settle`` in T and T1 to T4 at every corner; GBW of each OTA printed by
+       ``amps``.
+   * - B2
+     - With the old speed rule E2 needs 68 uA to 86 uA and E4 33 uA to 41 uA, over the 125 uA limit.
+     - major
+     - Slow global path, budget of 76 uA: E1 30, E2 22, E3 5, E4 6, E5 3, bias 8, drivers 2.
+     - ``supply_current`` row at tt from ``step``; current of each OTA printed by ``amps``.
+   * - B3
+     - At 1.28 MHz and 54 frames the whole-circuit transient was estimated at 15 to 36 minutes at
+       ss_cold on one core, and it runs at every corner.
+     - major
+     - 640 kHz clock (8 ticks a phase), 52 frames, faults aimed at short benches.
+     - Seconds per frame measured on a short run of ``step`` and recorded in the design notes;
+       the bench's ``minutes`` set from it.
+   * - B4
+     - Leakage taken at Vgs = 0 asked for stacked memory switches, which double R_on. An off
+       switch here sees Vgs near -0.5 V, several decades less leakage.
+     - major
+     - Single transmission gates sized for R_on C at ss_cold.
+     - ``leakage`` bench at ff_hot, every memory and the hold node over one frame, below 0.25 fC;
+       result in the design notes.
+   * - B5
+     - Units of 0.5, 0.5 and 2 pF give about 177 uV of kT/C at ff_hot, about 203 uV with the OTAs.
+     - major
+     - Units of 0.75, 0.75 and 2.5 pF (about 155 uV of kT/C at ff_hot).
+     - ``noise`` row at every corner, with the share of each term printed.
+   * - L1
+     - E1's offset reaches the output about 10 times over and settles with the filter's step
+       response after reset, so 0.38 mV of E1 offset fails both step rows.
+     - blocker
+     - CIN's summing plate is reset to E1's own summing node in T (auto-zero); the rest, through
+       CI4, is bounded to 0.1 mV equivalent, with the summing-node plates opening first.
+     - ``step_drift`` (zero-step run of ``step``, make target ``step-drift``), result in the design
+       notes; both step rows.
+   * - L2
+     - Noise must be budgeted at the hot corner.
+     - major
+     - Merged with B5.
+     - As B5.
+   * - L3
+     - The hold capacitor must keep its value for a whole frame at ff_hot, since the output is
+       read while held.
+     - major
+     - Merged with B4; the hold node is in the leakage run.
+     - ``leakage`` bench, hold node.
+   * - O1
+     - E2 and E4 of equal GBW form a pair with damping near 0.1 in T1 (loop gain 8.8); 0.1%
+       settling takes 10.9 us against a 7.8 us window, and the loop shows three unity crossings.
+     - blocker
+     - E4 slowest (GBW 0.5 MHz), E2 faster (3 MHz, second-stage gm 0.4 mS), E1 fast (6 MHz); E4
+       reset over two ticks; break before make between resets and evaluation.
+     - ``e1_loop`` (least margin over every unity crossing, crossings printed) and ``e1_settle`` in
+       T1 at every corner, then ``step_typical`` and ``step_corners``.
+   * - O2
+     - In T and T4, E1 also drives C3a into E3; a settling bench without E3 reads T4 about 5% light.
+     - minor
+     - ``e1_settle`` keeps E3, its hold capacitor and E5 connected in T and T4.
+     - ``e1_settle`` in T4; the difference to a run without E3 is recorded in the design notes.
+   * - O3
+     - The sequencer runs in d_cosim and draws nothing from vdd, so the supply current leaves out
+       the logic (about 0.2 uA for 30 flip-flops at 640 kHz).
+     - minor
+     - ``idd_ua`` says that it leaves the logic out; the routed sequencer's power report is to be
+       added as an estimate.
+     - ``step`` prints the note; the flow's power figure is an open item.
+   * - S1
+     - E5 is a follower, so its NMOS pair sees the signal: at ss_cold (vcm 0.54 V) a 200 mV
+       downward swing leaves its tail about 85 mV, out of saturation, while the only transistor
+       step goes upward.
+     - major
+     - E5's pair and tail are sized for inputs down to vcm - 200 mV at ss_cold; a -200 mV step
+       at ss_cold is held to the same 2% limit.
+     - ``step_negative`` row of the project's configuration, ss_cold.
