@@ -12,14 +12,14 @@ xc1_reset out summing c1_rst c1_rst_b vdd vss tgate_reset
 
 * input branch, summing plate auto-zeroed on E1's own summing node in T
 xcin cin_top cin_bottom cap_unit
-xcin_sum cin_top summing cin_sum cin_sum_b vdd vss tgate_sum
+xcin_sum cin_top summing cin_sum cin_sum_b vdd vss tgate_small
 xcin_vcm cin_bottom vcm cin_vcm cin_vcm_b vdd vss tgate_input
 xcin_vin cin_bottom vin cin_vin cin_vin_b vdd vss tgate_input
 
 * second difference from E4, one capacitor for every section
 xci4 ci4_top e4_out cap_ci4
-xci4_vcm ci4_top vcm ci4_vcm ci4_vcm_b vdd vss tgate_reset
-xci4_sum ci4_top summing ci4_sum ci4_sum_b vdd vss tgate_sum
+xci4_vcm vcm ci4_top ci4_vcm ci4_vcm_b vdd vss tgate_small
+xci4_sum ci4_top summing ci4_sum ci4_sum_b vdd vss tgate_small
 
 * first difference, local
 xcd1 top1 top2 top3 top4 bottom1 bottom2 bottom3 bottom4 cd1_array

@@ -1,0 +1,71 @@
+# vetmux-biquad
+
+vetmux-biquad is an eighth-order Butterworth switched-capacitor low-pass filter for the ECG
+channel of a wearable patch chip, in IHP SG13G2 (sg13_lv MOS, cap_cmim capacitors) on a 1.08 V
+to 1.32 V supply from 0 C to 70 C. It updates at 16 kHz and band-limits the signal for a slower
+ADC; a passive RC ahead of it rejects images near the clock.
+
+One biquad is multiplexed over the four second-order sections. A frame of 62.5 us holds five
+phases of 12.5 us: phase T samples the input and phases T1 to T4 each solve one backward-Euler
+section (1 + b D + c D^2) P_i = P_(i-1), with D = 1 - z^-1, c = 19.613 and
+b = 1.2280, 4.4209, 6.8646, 8.1872. The biquad is built from slow multiplexed differentiators
+(E2 and E4) and a fast multiplexed integrator (E1) with a local first-difference array, and has
+no slow integrator. The ideal response of these coefficients has its -3 dB point at 500.4 Hz and
+at least 89.3 dB of attenuation from 2 kHz to 8 kHz, and every row is held to that response.
+
+```
+            CIN                        CD1_i (local, b_i)
+ vin ──10k──┤├──┐               ┌────────┤├────────┐
+                │   ┌── C1 ──┐  │                  │
+                ├───┤  E1    ├──┴── e1_out ──┬── CD2_i ──► E2 ── CD4_i ──► E4 ──┐
+                │   └────────┘               │   (b_i)         (c/CI4 b_i)      │
+                └────────── CI4 ◄────────────┼──────────────────────────────────┘
+                                             └── C3a ──► E3 ──► hold ──► E5 ──► vout (5 pF)
+ clk, rst_n ──► sequencer (SystemVerilog) ──► phase drivers (kit cells) ──► every switch
+```
+
+## Results
+
+Figures from `signoff sim` runs on the schematic (xschem leaf cells with the hand-written SPICE
+above them). Nothing here comes from an extracted layout or from the real-number model yet;
+`signoff/pending` lists every row that is not met or not built.
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+## Set-up
+
+The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice with XSPICE and the Icarus
+co-simulation library (`ivlng`), xschem, Icarus Verilog, Python 3 with NumPy and pytest, and
+`signoff`, the sign-off command installed on the design machines. `signoff` judges every row of
+the specification; only its last line SIGNOFF PASS means signed off.
+
+    make step    # the typical step run: the whole filter on transistors at tt (about 25 minutes)
+    make test    # the tests: pytest, then signoff run on each configuration in signoff/
+
+`.ci/run` installs what a fresh machine lacks and runs `make test`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| vcm | input | mid-rail, driven through 1 kOhm and decoupled on chip by 20 pF |
+| vin | input | analog input, arriving through 10 kOhm |
+| clk | input | 640 kHz master clock, 8 ticks a phase |
+| rst_n | input | clears the sequencer and every stored charge |
+| vout | output | held output, updated once a frame at the end of T4, drives 5 pF |
+
+## Files
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells: the OTAs E1 to E5, the bias, transmission gates, capacitor cells and arrays, track-and-hold, phase drivers |
+| spice/ | the levels above the leaves: e1_slice, core, biquad and the top vetmux_biquad |
+| rtl/ | the sequencer |
+| model/ | the capacitor mapping with the ideal response, and the measurements the benches use |
+| benches/ | ngspice decks and the command benches (step, loop, settling) |
+| signoff/ | the configuration, the locked limits and the open items |
+| doc/ | design notes and the design review |
+| tests/ | pytest tests of the mapping, the measurements and the sequencer's controls |
