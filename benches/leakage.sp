@@ -11,57 +11,57 @@ vhi hi 0 {vcm+0.4}
 vlo lo 0 {vcm-0.4}
 
 * cd1_array, bus swung to the far side from its plate
-xs11 vc s11 0 vdd vdd 0 tgate_sum
+xs11 s11 vc 0 vdd vdd 0 tgate_sum
 xb11 lo b11 0 vdd vdd 0 tgate_bus
 vs11 s11 vc 0
 vb11 b11 hi 0
-xs12 vc s12 0 vdd vdd 0 tgate_sum
+xs12 s12 vc 0 vdd vdd 0 tgate_sum
 xb12 hi b12 0 vdd vdd 0 tgate_bus
 vs12 s12 vc 0
 vb12 b12 lo 0
-xs13 vc s13 0 vdd vdd 0 tgate_sum
+xs13 s13 vc 0 vdd vdd 0 tgate_sum
 xb13 lo b13 0 vdd vdd 0 tgate_bus
 vs13 s13 vc 0
 vb13 b13 hi 0
-xs14 vc s14 0 vdd vdd 0 tgate_sum
+xs14 s14 vc 0 vdd vdd 0 tgate_sum
 xb14 hi b14 0 vdd vdd 0 tgate_bus
 vs14 s14 vc 0
 vb14 b14 lo 0
 xa1 s11 s12 s13 s14 b11 b12 b13 b14 cd1_array
 
 * cd2_array, bus swung to the far side from its plate
-xs21 vc s21 0 vdd vdd 0 tgate_sum
+xs21 s21 vc 0 vdd vdd 0 tgate_sum
 xb21 lo b21 0 vdd vdd 0 tgate_bus
 vs21 s21 vc 0
 vb21 b21 hi 0
-xs22 vc s22 0 vdd vdd 0 tgate_sum
+xs22 s22 vc 0 vdd vdd 0 tgate_sum
 xb22 hi b22 0 vdd vdd 0 tgate_bus
 vs22 s22 vc 0
 vb22 b22 lo 0
-xs23 vc s23 0 vdd vdd 0 tgate_sum
+xs23 s23 vc 0 vdd vdd 0 tgate_sum
 xb23 lo b23 0 vdd vdd 0 tgate_bus
 vs23 s23 vc 0
 vb23 b23 hi 0
-xs24 vc s24 0 vdd vdd 0 tgate_sum
+xs24 s24 vc 0 vdd vdd 0 tgate_sum
 xb24 hi b24 0 vdd vdd 0 tgate_bus
 vs24 s24 vc 0
 vb24 b24 lo 0
 xa2 s21 s22 s23 s24 b21 b22 b23 b24 cd2_array
 
 * cd4_array, bus swung to the far side from its plate
-xs41 vc s41 0 vdd vdd 0 tgate_sum
+xs41 s41 vc 0 vdd vdd 0 tgate_small
 xb41 lo b41 0 vdd vdd 0 tgate_bus
 vs41 s41 vc 0
 vb41 b41 hi 0
-xs42 vc s42 0 vdd vdd 0 tgate_sum
+xs42 s42 vc 0 vdd vdd 0 tgate_small
 xb42 hi b42 0 vdd vdd 0 tgate_bus
 vs42 s42 vc 0
 vb42 b42 lo 0
-xs43 vc s43 0 vdd vdd 0 tgate_sum
+xs43 s43 vc 0 vdd vdd 0 tgate_small
 xb43 lo b43 0 vdd vdd 0 tgate_bus
 vs43 s43 vc 0
 vb43 b43 hi 0
-xs44 vc s44 0 vdd vdd 0 tgate_sum
+xs44 s44 vc 0 vdd vdd 0 tgate_small
 xb44 hi b44 0 vdd vdd 0 tgate_bus
 vs44 s44 vc 0
 vb44 b44 lo 0

@@ -24,13 +24,13 @@ xclk ctl clk vdd 0 sg13g2_inv_1
 xdrv ctl en en_b vdd 0 reset_driver
 vvg vg 0 {vcm}
 vbus busp 0 {vcm}
-xsw vg plate en en_b vdd 0 tgate_sum
+xsw plate vg en en_b vdd 0 tgate_sum
 xcap plate busp cap_unit
 
 * opened by plate_driver with four switches on its outputs
 xpd ctl psum psum_b pbus pbus_b vdd 0 plate_driver
 vvg2 vg2 0 {vcm}
-xsw2 vg2 plate2 psum psum_b vdd 0 tgate_sum
+xsw2 plate2 vg2 psum psum_b vdd 0 tgate_sum
 xcap2 plate2 busp cap_unit
 xld1 vg2 vg2 psum psum_b vdd 0 tgate_sum
 xld2 vg2 vg2 psum psum_b vdd 0 tgate_sum

@@ -53,4 +53,70 @@ two before the step, two after) took 49 s a frame at tt with a scratch OTA. Each
 of the clock costs about twelve time points. The bench now lets ngspice take steps of up to
 0.2 us between edges, and the configuration sets reltol to 1e-3. With the final cells the same
 six-frame run took 139 s at ss_cold (23 s a frame), so the 52-frame run needs about 20 minutes
-there, over the 15 minutes that the plan allows. The bench's limit is set to 120 minutes.
+there, over the budget of 15 minutes a corner. The bench's limit is set to 120 minutes.
+
+Summing-node switches: injected charge and gate leakage
+-------------------------------------------------------
+
+The first whole-filter run (``step`` at tt) missed by 44% of the step. The output followed the
+right shape but rose to about 1.4 times the ideal response. The cause was a large constant error
+in every phase, which after reset builds up with the filter's own step response. The charge
+equations of each amplifier were checked against E1's, E2's and E4's outputs at the end of each
+phase (a short run of the whole filter, read by a scratch script): E4's equation held, E2's held
+with a constant 1.2 mV, and E1's carried a constant residual, which grew to several millivolts
+a section with the first switch sizes.
+
+Two effects of the wide summing-node switches (104 um NMOS and PMOS, with a 240 um held-off NMOS
+to cancel memory leakage at ff_hot) made the error:
+
+* The charge that a switch leaves on a virtual ground when it opens. It lands on C1 (0.75 pF)
+  and is passed to the next section, and on E4's summing node it reaches E1 through CI4 in every
+  phase. An error at E2's summing node is the same in every frame and cancels in E4's difference.
+* Gate tunnelling of these thin-oxide devices, of the order of 1 pA per um of width. About
+  0.45 nA reached E1's summing node in T, where it moved the sampled input by 3.6 mV over the
+  four ticks of integration.
+
+The fix keeps the wide bus-side switches, whose charge lands on driven outputs or on the floating
+bottom plate of a memory, and narrows every switch with a terminal on a summing node:
+
+* tgate_sum (CD1, CD2): 16 um, with half-width dummies on the summing side driven in antiphase.
+  The held-off NMOS is removed.
+* tgate_reset (C1, C2, C3b): 12 um, with dummies.
+* tgate_small (CIN's and CI4's summing plates, CI4's reset to vcm, E4's array and reset, and
+  C3a's E3 side): 4 um, with dummies on the summing side. E4's loop crosses over below 0.3 MHz,
+  so 12 kOhm at ss_cold with CD4_1 = 16.7 pF still leaves its pole near 0.8 MHz.
+
+With these sizes the ``sections`` bench at tt reads -0.68 mV for the input sample P0 and
++1.2, +0.66, +0.41 and +0.33 mV for P1 to P4 in the first frame after reset (from -3.6, +0.5,
++2.5, +1.8 and +1.5 mV before). ``e1_loop`` at tt rose from 60.9 deg to 65.2 deg in T1, and
+``e1_settle`` at tt fell from 5.9 us to 3.2 us, with every 300 mV step within 1% of its size.
+The 0.1 mV equivalent of the offset budget is still not met at the summing nodes; what it costs
+the step rows is read from ``step`` and ``step_drift``.
+
+Offset that builds up after reset
+---------------------------------
+
+With the narrow switches the step rows came to 2.63% at tt, 0.52% at ss_cold and 1.46% at
+ff_hot (``step``, one run each). At tt the error grew with the shape of the filter's own step
+response and settled near -2.1%. It is the constant error of each phase, which reset clears
+to zero and which then builds up in the output over about 30 frames, as the offset analysis of
+the offset budget of the architecture (section Offset) predicts. The ``sections`` bench prints, for the frames after reset, the residual of
+E1's charge equation in every section and the step that E1's output takes between phases (the
+charge left on C1 when the summing-node plates open, and the leakage while E1 holds). From them
+it estimates the dc offset at the output (P0 less the sum of the residuals and steps):
+-3.2 mV at tt, +1.5 mV at ss_cold and +2.7 mV at ff_hot.
+
+The summing-node switch of CD1_i is now sized for each section, so that R_on CD1_i is the same
+as that of section 4 (3, 9, 13 and 16 um), and every dummy is 0.44 of its switch, the ratio that
+nulls the opening charge of tgate_sum at tt in the ``switches`` bench (1.24 fC with half-width
+dummies, -1.24 fC with 6 um). The estimate then reads -2.4 mV at tt, +2.0 mV at ss_cold and
+-1.3 mV at ff_hot. The rest is the corner-dependent balance of channel and overlap charge, and
+the gate leakage of E1's summing node (about 27 pA at tt from the rate at which E1's output
+drifts while it holds).
+
+E3's load on E1 in T4
+---------------------
+
+``e1_settle`` at tt takes 3.19 us in T4 with C3a, E3, the hold capacitor and E5 connected, and
+2.29 us with C3a and the hold left open (``e1_settle_without_e3``, tt). The branch into E3
+adds 0.9 us, about 40%, more than the 5% that was estimated, so every settling run keeps it.

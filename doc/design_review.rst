@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding
+The architecture was reviewed before design work by reviewers who had no part in it. Each finding
 below was shown with a failing case worked by hand. The table keeps the case, its severity,
 the fix taken and the test or run that now covers it. A covering run named here that is not
 yet met or not yet built stands in the open-item list (``signoff/pending``).

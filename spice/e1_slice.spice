@@ -23,9 +23,9 @@ xci4_sum ci4_top summing ci4_sum ci4_sum_b vdd vss tgate_small
 
 * first difference, local
 xcd1 top1 top2 top3 top4 bottom1 bottom2 bottom3 bottom4 cd1_array
-xcd1_sum1 top1 summing sum1 sum1_b vdd vss tgate_sum
-xcd1_sum2 top2 summing sum2 sum2_b vdd vss tgate_sum
-xcd1_sum3 top3 summing sum3 sum3_b vdd vss tgate_sum
+xcd1_sum1 top1 summing sum1 sum1_b vdd vss tgate_sum1
+xcd1_sum2 top2 summing sum2 sum2_b vdd vss tgate_sum2
+xcd1_sum3 top3 summing sum3 sum3_b vdd vss tgate_sum3
 xcd1_sum4 top4 summing sum4 sum4_b vdd vss tgate_sum
 xcd1_bus1 bottom1 out bus1 bus1_b vdd vss tgate_bus
 xcd1_bus2 bottom2 out bus2 bus2_b vdd vss tgate_bus

@@ -1,0 +1,68 @@
+"""Each section's result in the first frames after reset, with the input at mid-rail.
+
+The whole filter runs as in the step bench, and E1's, E2's and E4's outputs are read in every
+phase. With no input every P_i should stay within a fraction of a millivolt of zero. The residual
+of E1's charge equation, (v - v_start) + b (v - v_last) + CI4 y4 in units of C1, is the error that
+each section adds in every frame; at dc the output moves by P0 less the sum of the residuals.
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+import mapping  # noqa: E402
+import measure  # noqa: E402
+import step  # noqa: E402
+
+FRAMES = 3
+NODES = ("xdut.e1_out", "xdut.e2_out", "xdut.e4_out")
+
+
+def residuals(time, e1_out, e4_out, frame):
+    """E1's charge-equation residual of each section in a frame, in volts at E1's output."""
+    ci4 = mapping.map_capacitors()["ci4"][0]
+    found = []
+    for section in range(1, 5):
+        start = step.frame_start(frame) + 8 * section * step.TICK
+        before = step.frame_start(frame - 1) + 8 * section * step.TICK
+        v_start, v_end, v_last = measure.sample(time, e1_out, [start + 2.9 * step.TICK, start + 7.9 * step.TICK, before + 7.9 * step.TICK])
+        y_reset, y_end = measure.sample(time, e4_out, [start + 2.5 * step.TICK, start + 7.9 * step.TICK])
+        b = mapping.B_SECTIONS[section - 1]
+        found.append((v_end - v_start) + b * (v_end - v_last) + ci4 * (y_end - y_reset))
+    return found
+
+
+def main():
+    header, netlist, folder, vcm = bench.environment("sections")
+    link = Path("sequencer.vvp")
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/rtl/sequencer.vvp")
+    text = step.deck(header, netlist, 0.0, 2)
+    saved = " ".join(f"v({node})" for node in NODES)
+    text = text.replace("save v(vout) vsupply#branch", f"save {saved}")
+    text = text.replace("wrdata step.txt v(vout) vsupply#branch", f"wrdata sections.txt {saved}")
+    bench.ngspice("sections.cir", text)
+    time, (e1_out, _, e4_out) = measure.read_wrdata("sections.txt", len(NODES))
+    for frame in range(FRAMES):
+        ends = [step.frame_start(frame) + (8 * phase + 7.9) * step.TICK for phase in range(5)]
+        for phase, level in enumerate(measure.sample(time, e1_out, ends)):
+            print(f"p{phase}_frame{frame}_mv = {(vcm - level) * 1e3:.3f}")
+    for frame in range(1, FRAMES):
+        found = residuals(time, e1_out, e4_out, frame)
+        for section, value in enumerate(found, 1):
+            print(f"residual{section}_frame{frame}_mv = {value * 1e3:.3f}")
+        # the charge that each phase's end leaves on C1 is passed on to the next section
+        ends = [step.frame_start(frame) + (8 * phase + 7.9) * step.TICK for phase in range(4)]
+        starts = [step.frame_start(frame) + (8 * phase + 10.9) * step.TICK for phase in range(4)]
+        kicks = measure.sample(time, e1_out, starts) - measure.sample(time, e1_out, ends)
+        for phase, value in enumerate(kicks):
+            print(f"kick{phase}_frame{frame}_mv = {value * 1e3:.3f}")
+        p0 = vcm - measure.sample(time, e1_out, [ends[0]])[0]
+        print(f"dc_offset_frame{frame}_mv = {(p0 - sum(found) - sum(kicks)) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -32,7 +32,17 @@ above them). Nothing here comes from an extracted layout or from the real-number
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| step_typical, step error | 2% of step | 2.00% | 0.74% | 3.46% | `step`, transistors, schematic |
+| step_negative (own row), -200 mV step | 2% of step | - | 1.14% | - | `step_negative`, transistors, schematic |
+| supply_current | 125 uA | 63.9 uA | 47.5 uA | 88.3 uA | `step`, frame average; leaves out the sequencer logic (d_cosim) |
+| offset (reported) | - | -0.59 mV | -0.74 mV | -2.87 mV | `step`, before the step |
+| e1_phase_margin | 55 deg | 66.0 deg | 75.2 deg | 65.8 deg | `e1_loop`, schematic (E1 slice not drawn yet) |
+| e1_settling | 6 us | 3.19 us | 3.45 us | 3.19 us | `e1_settle`, schematic (E1 slice not drawn yet) |
+| amplifier_stability | 55 deg | 73.1 deg | 74.7 deg | 69.3 deg | `amps`, schematic |
+| bias_startup | 20 us | 1.67 us | 1.66 us | 1.47 us | `startup`, schematic |
+| noise (estimate) | 200 uV rms | 464 uV | 425 uV | 543 uV | `noise`, schematic: kT/C and OTA terms through the recursion's noise gains |
+| model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
+| sequencer bench, reset test, flow | | not built | | | open items |
 
 ## Set-up
 
