@@ -36,10 +36,8 @@ def residuals(time, e1_out, e4_out, frame):
 
 
 def main():
-    header, netlist, folder, vcm = bench.environment("sections")
-    link = Path("sequencer.vvp")
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build/rtl/sequencer.vvp")
+    header, netlist, _, vcm = bench.environment("sections")
+    step.link_sequencer()
     text = step.deck(header, netlist, 0.0, 2)
     saved = " ".join(f"v({node})" for node in NODES)
     text = text.replace("save v(vout) vsupply#branch", f"save {saved}")

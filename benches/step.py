@@ -5,19 +5,17 @@ while it is held, and compared with the ideal response of the mapped coefficient
 """
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import bench  # noqa: E402
 import mapping  # noqa: E402
 import measure  # noqa: E402
+from phases import TICK  # noqa: E402
 
-TICK = 1.5625e-6
 TICKS_PER_FRAME = 40
 FRAME = TICK * TICKS_PER_FRAME
 RESET_RELEASE = 80 * TICK            # between clock edges, which fall on half ticks
@@ -69,9 +67,6 @@ wrdata step.txt v(vout) vsupply#branch
 .end
 """
 
-FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|cannot open")
-
-
 def deck(header, netlist, amplitude, samples=SAMPLES):
     top = (ROOT / "spice/vetmux_biquad.spice").read_text().replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp")
     Path("vetmux_biquad.spice").write_text(top)
@@ -86,6 +81,13 @@ def deck(header, netlist, amplitude, samples=SAMPLES):
                      clock_high=TICK / 2 - 2e-9, tick=TICK, release=RESET_RELEASE, release_end=RESET_RELEASE + 10e-9,
                      stop=stop_time(samples)),
     ])
+
+
+def link_sequencer():
+    """ngspice lowers the case of a path in sim_args, so the compiled sequencer is linked into the run folder."""
+    link = Path("sequencer.vvp")
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/rtl/sequencer.vvp")
 
 
 def figures(time, vout, supply, vcm, amplitude, samples=SAMPLES):
@@ -108,23 +110,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.samples <= SAMPLES:
         sys.exit(f"step: --samples must be 1 to {SAMPLES}")
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vcm = float(os.environ["SIGNOFF_VCM"])
-    except KeyError as missing:
-        sys.exit(f"step: {missing} is not set; run this bench through signoff")
-    os.chdir(folder)
-    link = Path("sequencer.vvp")
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build/rtl/sequencer.vvp")
-    Path("step.cir").write_text(deck(header, netlist, arguments.amplitude, arguments.samples))
+    header, netlist, _, vcm = bench.environment("step")
+    link_sequencer()
     Path("step.txt").unlink(missing_ok=True)
-    with open("ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "step.cir"], stdout=log, stderr=subprocess.STDOUT)
-    text = Path("ngspice.log").read_text(errors="replace")
-    if done.returncode or FATAL.search(text):
-        found = FATAL.search(text)
-        sys.exit(f"step: ngspice failed (exit {done.returncode}{', ' + found[0].strip() if found else ''}); see {folder}/ngspice.log")
+    bench.ngspice("step.cir", deck(header, netlist, arguments.amplitude, arguments.samples))
     time, (vout, supply) = measure.read_wrdata("step.txt", 2)
     result, measured, ideal = figures(time, vout, supply, vcm, arguments.amplitude, arguments.samples)
     with open("samples.csv", "w") as table:

@@ -53,7 +53,9 @@ two before the step, two after) took 49 s a frame at tt with a scratch OTA. Each
 of the clock costs about twelve time points. The bench now lets ngspice take steps of up to
 0.2 us between edges, and the configuration sets reltol to 1e-3. With the final cells the same
 six-frame run took 139 s at ss_cold (23 s a frame), so the 52-frame run needs about 20 minutes
-there, over the budget of 15 minutes a corner. The bench's limit is set to 120 minutes.
+there, over the budget of 15 minutes a corner. Whole runs took 24 minutes at tt alone and 28 to
+29 minutes a corner with the three corners at once. The bench's limit is set to 120 minutes, and
+the budget stays an open item.
 
 Summing-node switches: injected charge and gate leakage
 -------------------------------------------------------
@@ -114,9 +116,62 @@ dummies, -1.24 fC with 6 um). The estimate then reads -2.4 mV at tt, +2.0 mV at 
 the gate leakage of E1's summing node (about 27 pA at tt from the rate at which E1's output
 drifts while it holds).
 
+The step runs of this set read 2.00% at tt, 0.74% at ss_cold and 3.46% at ff_hot (``step``), and
+the downward step 1.14% at ss_cold (``step_negative``). Half-width dummies with the same
+per-section sizes read 2.27% at tt. The zero-step run (``step_drift``, make target
+``step-drift``, tt) drifts by 4.1 mV over the 48 samples, against the 1 mV that the offset budget
+asks for, so the drift is nearly all of the error at tt. It stays open.
+
 E3's load on E1 in T4
 ---------------------
 
 ``e1_settle`` at tt takes 3.19 us in T4 with C3a, E3, the hold capacitor and E5 connected, and
 2.29 us with C3a and the hold left open (``e1_settle_without_e3``, tt). The branch into E3
 adds 0.9 us, about 40%, more than the 5% that was estimated, so every settling run keeps it.
+
+Currents against the budget
+---------------------------
+
+Each OTA takes 1 uA from the bias into its own diode and mirrors it. At tt the ``amps`` and
+``ota_open`` benches read E1 30.0 uA, E2 21.7 uA, E3 4.5 uA, E4 5.7 uA and E5 2.7 uA against
+budgets of 30, 22, 5, 6 and 3 uA, and ``startup`` reads 5.6 uA for the bias cell against 8 uA.
+The whole filter draws 63.9 uA at tt, averaged over 48 frames of ``step`` without the sequencer
+logic, against the 76 uA budget and the 125 uA limit. The constant-gm bias follows 1/R and
+temperature, so its outputs run from 0.78 uA (ss_cold) to 1.34 uA (ff_hot). E1 then draws
+41 uA at ff_hot, and its GBW falls to 4.1 MHz at ss_cold, 32% under 6 MHz, which is more than the
+25% that the settling budget allowed. ``e1_settle`` still reads 3.45 us at ss_cold.
+
+Bias start-up keeps a small current
+-----------------------------------
+
+A start-up that draws nothing once the reference runs needs a latch, and the latch version
+powered up wrongly at tt and could be forced into a state where the core stayed at 26 nA for
+200 us at ss_cold. The start-up is two weak PMOS in series that pull a control node high until
+the core runs. It keeps drawing 24 nA at tt (10 nA ss_cold, 40 nA ff_hot), about 0.5% of the
+cell, and starts in 1.5 us to 1.7 us after the supply reaches 90% (``startup``, all corners).
+
+Memory leakage
+--------------
+
+Off-state leakage in this kit is dominated by gate tunnelling at the gate-to-drain edge and by
+the PMOS junction, not by the channel, so a Vgs near -0.5 V does not make it negligible. The
+``leakage`` bench (each floating plate held at its start-of-frame level, current into the
+summing-side plate over 62.5 us, with the section-4 switch of 16 um on every memory) reads at
+ff_hot 1.75 fC for CD1 and CD2, 0.43 fC for CD4 and 0.16 fC for the hold node, against the
+0.25 fC budget; at tt 0.16 fC, 0.04 fC and 0.01 fC. CD1 and CD2 miss the budget at ff_hot. An
+earlier held-off NMOS that cancelled this leakage at ff_hot was removed with the wide switches,
+because its own gate current reached the summing nodes at tt. The ``switches`` and ``leakage``
+benches first had the summing-node switch turned round, with the summing side on the plate;
+they now connect it as the circuit does.
+
+Noise estimate
+--------------
+
+The ``noise`` bench reads 464 uV rms at tt, 425 uV at ss_cold and 543 uV at ff_hot, against
+200 uV. At tt the shares of the noise power are: E1 64% (372 uV, of which 152 uV is its in-band
+1/f noise reaching the output with the offset gain of 9.6, and the rest its wideband noise
+sampled at the end of each phase), E4 24% (227 uV), the memories' kT/C 5% (CD1 68 uV, CD4
+71 uV, CD2 38 uV), CI4 and the resets 2%, and the output stage and input branch under 1%. The
+kT/C terms together come to about 130 uV at tt and 150 uV at ff_hot, as budgeted; the OTAs are
+far over their 110 uV. E1's white input density is 35 nV/rtHz and E4's 121 nV/rtHz
+(``noise``, followers with the real bias).

@@ -51,7 +51,7 @@ co-simulation library (`ivlng`), xschem, Icarus Verilog, Python 3 with NumPy and
 `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of
 the specification; only its last line SIGNOFF PASS means signed off.
 
-    make step    # the typical step run: the whole filter on transistors at tt (about 25 minutes)
+    make step    # the typical step run: the whole filter on transistors at tt (about 30 minutes)
     make test    # the tests: pytest, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what a fresh machine lacks and runs `make test`.
