@@ -44,6 +44,13 @@ above them). Nothing here comes from an extracted layout or from the real-number
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
 | sequencer bench, reset test, flow | | not built | | | open items |
 
+The whole filter runs at every corner with the sequencer driving every switch through the phase
+drivers. At tt the step error is exactly at the 2% limit, with no margin. Nearly all of it is an
+offset that builds up after reset: the charge and gate leakage of the summing-node switches. The
+same effect takes ff_hot to 3.46%, and the noise estimate is more than twice its limit. The
+real-number model, the sequencer's own benches and flow, the drawn E1 slice, the datasheet and the
+planted faults are not built yet. Each of these is a row of `signoff/pending`, with its figure.
+
 ## Set-up
 
 The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice with XSPICE and the Icarus
