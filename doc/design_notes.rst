@@ -78,7 +78,7 @@ to cancel memory leakage at ff_hot) made the error:
   0.45 nA reached E1's summing node in T, where it moved the sampled input by 3.6 mV over the
   four ticks of integration.
 
-The fix keeps the wide bus-side switches, whose charge lands on driven outputs or on the floating
+The first fix keeps the wide bus-side switches, whose charge lands on driven outputs or on the floating
 bottom plate of a memory, and narrows every switch with a terminal on a summing node:
 
 * tgate_sum (CD1, CD2): 16 um, with half-width dummies on the summing side driven in antiphase.
@@ -108,9 +108,10 @@ charge left on C1 when the summing-node plates open, and the leakage while E1 ho
 it estimates the dc offset at the output (P0 less the sum of the residuals and steps):
 -3.2 mV at tt, +1.5 mV at ss_cold and +2.7 mV at ff_hot.
 
-The summing-node switch of CD1_i is now sized for each section, so that R_on CD1_i is the same
-as that of section 4 (3, 9, 13 and 16 um), and every dummy is 0.44 of its switch, the ratio that
-nulls the opening charge of tgate_sum at tt in the ``switches`` bench (1.24 fC with half-width
+The summing-node switch of CD1_i is now sized for each section, so that R_on CD1_i is about
+that of section 4 (3, 9, 13 and 16 um). The dummies of these CD1 and CD2 switches are 0.44 of the
+switch, while tgate_reset and tgate_small keep half-width dummies. 0.44 is the ratio that nulls
+the opening charge of tgate_sum at tt in the ``switches`` bench (1.24 fC with half-width
 dummies, -1.24 fC with 6 um). The estimate then reads -2.4 mV at tt, +2.0 mV at ss_cold and
 -1.3 mV at ff_hot. The rest is the corner-dependent balance of channel and overlap charge, and
 the gate leakage of E1's summing node (about 27 pA at tt from the rate at which E1's output

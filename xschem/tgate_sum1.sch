@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {3u: the same r_on c as tgate_sum with cd1_4, for cd1_1} 60 190 0 0 0.2 0.2 {}
+T {3u: about the r_on c of tgate_sum with cd1_4, for cd1_1} 60 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M4 l=0.13u w=1.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l19 sig_type=std_logic lab=b}
 C {lab_pin.sym} 320 30 0 1 {name=l20 sig_type=std_logic lab=b}
