@@ -37,6 +37,22 @@ from 0 V over the first 5 us with ``uic``, inside the first of the two reset fra
 bias starts as it would at power-up (``startup``: 1.7 us at every corner) and the reset clears
 every capacitor before the first frame is read.
 
+Loop bench operating point at ss_cold
+-------------------------------------
+
+With the narrow switches, ``e1_loop`` stopped at ss_cold: its operating point failed with
+"timestep too small". Memory plates behind open switches have no dc path at all. The deck sets
+``rshunt=1e12``, which gives every node 1 TOhm to ground. At 1 kHz that is far above the
+impedance of any capacitor in the loop, and the bench then reads 75.2 deg at ss_cold.
+
+Dummies on vcm
+--------------
+
+The first dummy-compensated run of the whole filter stopped 1.2 us into the power-up ramp, with
+"timestep too small" at node vcm. CI4's reset switch had its dummies on the vcm side. The switch
+is now turned round, so that the dummies sit on CI4's summing plate, the node whose charge
+matters.
+
 Smooth clock sources broke the co-simulation
 --------------------------------------------
 
