@@ -11,10 +11,12 @@ TICK = 1.5625e-6
 TICKS = 8
 PHASES = ("T", "T1", "T2", "T3", "T4")
 
-CONTROLS = ("hold", "ci4_sum", "ci4_vcm", "s4", "s3", "s2", "s1", "c3a", "e3_rst", "e4_rst", "e2_rst",
+CONTROLS = ("hold", "ci4_4", "ci4_3", "ci4_2", "ci4_1", "s4", "s3", "s2", "s1", "c3a", "e3_rst", "e4_rst", "e2_rst",
             "cin_vin", "cin_vcm", "cin_sum", "c1_rst")
 
-RESET = frozenset({"c1_rst", "cin_sum", "cin_vcm", "e2_rst", "e4_rst", "e3_rst", "c3a", "s1", "s2", "s3", "s4", "ci4_vcm"})
+RESET = frozenset({"c1_rst", "cin_sum", "cin_vcm", "e2_rst", "e4_rst", "e3_rst", "c3a", "s1", "s2", "s3", "s4",
+                   "ci4_1", "ci4_2", "ci4_3", "ci4_4"})
+ZEROED = frozenset({"ci4_1", "ci4_2", "ci4_3", "ci4_4"})
 
 
 def controls(phase, tick):
@@ -24,14 +26,14 @@ def controls(phase, tick):
     on = set()
     early, settle = tick in (1, 2), tick >= 3
     if phase == "T":
-        on |= {"cin_sum", "ci4_vcm"} if tick >= 1 else set()
-        on |= {"c1_rst", "cin_vcm", "c3a"} if 1 <= tick <= 3 else set()
-        on |= {"cin_vin"} if tick >= 5 else set()
+        on |= {"cin_sum"} if tick >= 1 else set()
+        on |= {"c3a"} | ZEROED if 1 <= tick <= 3 else set()
+        on |= {"c1_rst", "cin_vcm"} if 1 <= tick <= 4 else set()
+        on |= {"cin_vin"} if tick >= 6 else set()
         on |= {"e3_rst"} if early else set()
     else:
         section = PHASES.index(phase)
-        on |= {"ci4_vcm"} if early else set()
-        on |= {f"s{section}", "ci4_sum"} if settle else set()
+        on |= {f"s{section}", f"ci4_{section}"} if settle else set()
         on |= {"c3a"} if phase == "T4" and settle else set()
         on |= {"hold"} if phase == "T4" and tick >= 5 else set()
     on |= {"e2_rst", "e4_rst"} if early else set()

@@ -2,7 +2,8 @@
 
 The whole filter runs as in the step bench, and E1's, E2's and E4's outputs are read in every
 phase. With no input every P_i should stay within a fraction of a millivolt of zero. The residual
-of E1's charge equation, (v - v_start) + b (v - v_last) + CI4 y4 in units of C1, is the error that
+of E1's charge equation, (v - v_start) + b (v - v_last) + CI4 (y4 - y4_zero) in units of C1, where y4_zero
+is E4's output when CI4_i was auto-zeroed in T, is the error that
 each section adds in every frame; at dc the output moves by P0 less the sum of the residuals.
 """
 
@@ -29,9 +30,9 @@ def residuals(time, e1_out, e4_out, frame):
         start = step.frame_start(frame) + 8 * section * step.TICK
         before = step.frame_start(frame - 1) + 8 * section * step.TICK
         v_start, v_end, v_last = measure.sample(time, e1_out, [start + 2.9 * step.TICK, start + 7.9 * step.TICK, before + 7.9 * step.TICK])
-        y_reset, y_end = measure.sample(time, e4_out, [start + 2.5 * step.TICK, start + 7.9 * step.TICK])
+        y_zero, y_end = measure.sample(time, e4_out, [step.frame_start(frame) + 3.9 * step.TICK, start + 7.9 * step.TICK])
         b = mapping.B_SECTIONS[section - 1]
-        found.append((v_end - v_start) + b * (v_end - v_last) + ci4 * (y_end - y_reset))
+        found.append((v_end - v_start) + b * (v_end - v_last) + ci4 * (y_end - y_zero))
     return found
 
 

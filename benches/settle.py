@@ -71,7 +71,7 @@ def deck(header, netlist, phase, without_e3):
 def settling(time, out, stop, phase):
     """(settling time, step) of E1's output in the last phase of the run."""
     first = stop - phases.TICKS * phases.TICK
-    start = first + (5 if phase == "T" else 3) * phases.TICK
+    start = first + (6 if phase == "T" else 3) * phases.TICK
     final = measure.sample(time, out, [stop - 5e-9])[0]
     before = measure.sample(time, out, [start - 5e-9])[0]
     step = final - before

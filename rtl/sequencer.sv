@@ -4,7 +4,7 @@
 // ticks; every control is registered, so each changes on a clock edge and never glitches.
 module sequencer (
     input  logic [1:0]  in,   // {rst_n, clk}
-    output logic [14:0] ctrl
+    output logic [16:0] ctrl
 );
 
     localparam int E1_SHORT = 0;
@@ -16,11 +16,10 @@ module sequencer (
     localparam int E3_SHORT = 6;
     localparam int C3A      = 7;
     localparam int SECTION1 = 8;   // SECTION1 + i - 1 for section i
-    localparam int CI4_VCM  = 12;
-    localparam int CI4_SUM  = 13;
-    localparam int HOLD     = 14;
+    localparam int CI4_1    = 12;  // CI4_1 + i - 1 for section i
+    localparam int HOLD     = 16;
 
-    localparam logic [14:0] RESET_STATE = 15'b001_1111_1111_0111;
+    localparam logic [16:0] RESET_STATE = 17'b0_1111_1111_1111_0111;
 
     logic clk, rst_n;
     assign clk   = in[0];
@@ -28,7 +27,7 @@ module sequencer (
 
     logic [2:0] tick, next_tick;
     logic [2:0] phase, next_phase;
-    logic [14:0] next_ctrl;
+    logic [16:0] next_ctrl;
 
     always_comb begin
         next_tick  = tick + 3'd1;
@@ -37,26 +36,29 @@ module sequencer (
             next_phase = (phase == 3'd4) ? 3'd0 : phase + 3'd1;
     end
 
-    function automatic logic [14:0] controls(input logic [2:0] p, input logic [2:0] t);
-        logic [14:0] c;
-        logic input_phase, compute, early, settle;
+    function automatic logic [16:0] controls(input logic [2:0] p, input logic [2:0] t);
+        logic [16:0] c;
+        logic input_phase, early, settle, zeroing;
         input_phase = (p == 3'd0);
-        compute     = (p != 3'd0);
         early       = (t == 3'd1) || (t == 3'd2);
         settle      = (t >= 3'd3);
+        zeroing     = input_phase && t >= 3'd1 && t <= 3'd3;
         c = '0;
-        c[E1_SHORT] = input_phase && t >= 3'd1 && t <= 3'd3;
+
+        // C1's short and CIN's vcm plate outlast the auto-zero by a tick, so that every
+        // auto-zeroed plate opens while E1 is still in unity gain
+        c[E1_SHORT] = input_phase && t >= 3'd1 && t <= 3'd4;
         c[CIN_SUM]  = input_phase && t >= 3'd1;
-        c[CIN_VCM]  = input_phase && t >= 3'd1 && t <= 3'd3;
-        c[CIN_VIN]  = input_phase && t >= 3'd5;
+        c[CIN_VCM]  = input_phase && t >= 3'd1 && t <= 3'd4;
+        c[CIN_VIN]  = input_phase && t >= 3'd6;
         c[E2_SHORT] = early;
         c[E4_SHORT] = early;
         c[E3_SHORT] = input_phase && early;
-        c[C3A]      = (input_phase && t >= 3'd1 && t <= 3'd3) || (p == 3'd4 && settle);
-        for (int i = 1; i <= 4; i++)
+        c[C3A]      = zeroing || (p == 3'd4 && settle);
+        for (int i = 1; i <= 4; i++) begin
             c[SECTION1 + i - 1] = (p == 3'(i)) && settle;
-        c[CI4_VCM]  = (compute && early) || (input_phase && t >= 3'd1);
-        c[CI4_SUM]  = compute && settle;
+            c[CI4_1 + i - 1]    = zeroing || ((p == 3'(i)) && settle);
+        end
         c[HOLD]     = (p == 3'd4) && t >= 3'd5;
         return c;
     endfunction

@@ -1,8 +1,8 @@
-* E1 slice: the integrator E1 with C1, the input branch CIN, the local array CD1 and the shared CI4
+* E1 slice: the integrator E1 with C1, the input branch CIN, the local array CD1 and CI4_1 to CI4_4
 
 .subckt e1_slice vdd vss vcm vin ibias amp_out out summing e4_out
 + c1_rst c1_rst_b cin_sum cin_sum_b cin_vcm cin_vcm_b cin_vin cin_vin_b
-+ ci4_vcm ci4_vcm_b ci4_sum ci4_sum_b
++ ci4_1 ci4_1_b ci4_2 ci4_2_b ci4_3 ci4_3_b ci4_4 ci4_4_b
 + sum1 sum1_b bus1 bus1_b sum2 sum2_b bus2 bus2_b sum3 sum3_b bus3 bus3_b sum4 sum4_b bus4 bus4_b
 
 * amp_out and out are joined at the level above; the loop bench breaks E1's loop between them
@@ -16,10 +16,16 @@ xcin_sum cin_top summing cin_sum cin_sum_b vdd vss tgate_small
 xcin_vcm cin_bottom vcm cin_vcm cin_vcm_b vdd vss tgate_input
 xcin_vin cin_bottom vin cin_vin cin_vin_b vdd vss tgate_input
 
-* second difference from E4, one capacitor for every section
-xci4 ci4_top e4_out cap_ci4
-xci4_vcm vcm ci4_top ci4_vcm ci4_vcm_b vdd vss tgate_small
-xci4_sum ci4_top summing ci4_sum ci4_sum_b vdd vss tgate_small
+* second difference from E4, one capacitor a section; each summing plate is auto-zeroed on E1's
+* summing node in T and floats until its own phase, so that E1's offset cancels in its charge
+xci4_1 ci4_top1 e4_out cap_ci4
+xci4_2 ci4_top2 e4_out cap_ci4
+xci4_3 ci4_top3 e4_out cap_ci4
+xci4_4 ci4_top4 e4_out cap_ci4
+xci4_sum1 ci4_top1 summing ci4_1 ci4_1_b vdd vss tgate_ci4
+xci4_sum2 ci4_top2 summing ci4_2 ci4_2_b vdd vss tgate_ci4
+xci4_sum3 ci4_top3 summing ci4_3 ci4_3_b vdd vss tgate_ci4
+xci4_sum4 ci4_top4 summing ci4_4 ci4_4_b vdd vss tgate_ci4
 
 * first difference, local
 xcd1 top1 top2 top3 top4 bottom1 bottom2 bottom3 bottom4 cd1_array
@@ -36,7 +42,10 @@ xcd1_bus4 bottom4 out bus4 bus4_b vdd vss tgate_bus
 xwire_summing summing vss cparasitic c=25f
 xwire_out out vss cparasitic c=40f
 xwire_cin_top cin_top vss cparasitic c=5f
-xwire_ci4_top ci4_top vss cparasitic c=5f
+xwire_ci4_top1 ci4_top1 vss cparasitic c=5f
+xwire_ci4_top2 ci4_top2 vss cparasitic c=5f
+xwire_ci4_top3 ci4_top3 vss cparasitic c=5f
+xwire_ci4_top4 ci4_top4 vss cparasitic c=5f
 xwire_top1 top1 vss cparasitic c=5f
 xwire_top2 top2 vss cparasitic c=5f
 xwire_top3 top3 vss cparasitic c=5f

@@ -48,5 +48,20 @@ def test_no_plate_is_tied_to_two_nodes():
         for tick in range(phases.TICKS):
             on = phases.controls(phase, tick)
             assert not {"cin_vcm", "cin_vin"} <= on
-            assert not {"ci4_vcm", "ci4_sum"} <= on
-    assert not {"ci4_vcm", "ci4_sum"} <= phases.RESET and not {"cin_vcm", "cin_vin"} <= phases.RESET
+    assert not {"cin_vcm", "cin_vin"} <= phases.RESET
+
+
+def test_auto_zeroed_plates_open_while_e1_is_shorted():
+    for tick in range(1, phases.TICKS):
+        on, before = phases.controls("T", tick), phases.controls("T", tick - 1)
+        for plate in phases.ZEROED:
+            if plate in before and plate not in on:
+                assert "c1_rst" in on and "cin_vcm" in on
+        if "c1_rst" in before and "c1_rst" not in on:
+            assert "cin_vin" not in on
+
+
+def test_each_ci4_serves_its_own_section():
+    for section in range(1, 5):
+        on = phases.controls(f"T{section}", 5)
+        assert on & phases.ZEROED == {f"ci4_{section}"}
