@@ -1,8 +1,9 @@
+PYTHON_EXE ?= python3
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl clean
-all: netlists rtl
+.PHONY: all netlists rtl layout clean
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +17,15 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+layout: build/gds/e1_slice.gds
+
+# Magic writes no EXTBlock over poly resistors, so extblock.py adds it to the GDS
+build/gds/e1_slice.gds: layout/e1_slice.tcl layout/extblock.py spice/e1_slice.spice $(NETLISTS)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/e1_slice.tcl > build/e1_slice_magic.log 2>&1 \
+	  || (tail -n 20 build/e1_slice_magic.log; exit 1)
+	@grep -q '^e1_slice: ' build/e1_slice_magic.log || (tail -n 20 build/e1_slice_magic.log; echo "Magic did not finish the layout"; exit 1)
+	$(PYTHON_EXE) layout/extblock.py $@
 
 clean:
 	rm -rf build

@@ -38,16 +38,4 @@ xcd1_bus2 bottom2 out bus2 bus2_b vdd vss tgate_bus
 xcd1_bus3 bottom3 out bus3 bus3_b vdd vss tgate_bus
 xcd1_bus4 bottom4 out bus4 bus4_b vdd vss tgate_bus
 
-* estimated wire loads
-xwire_summing summing vss cparasitic c=25f
-xwire_out out vss cparasitic c=40f
-xwire_cin_top cin_top vss cparasitic c=5f
-xwire_ci4_top1 ci4_top1 vss cparasitic c=5f
-xwire_ci4_top2 ci4_top2 vss cparasitic c=5f
-xwire_ci4_top3 ci4_top3 vss cparasitic c=5f
-xwire_ci4_top4 ci4_top4 vss cparasitic c=5f
-xwire_top1 top1 vss cparasitic c=5f
-xwire_top2 top2 vss cparasitic c=5f
-xwire_top3 top3 vss cparasitic c=5f
-xwire_top4 top4 vss cparasitic c=5f
 .ends e1_slice
