@@ -1,5 +1,6 @@
 """E1's loop gain in each phase configuration, broken at E1's output, E2, E3 and E4 connected."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -35,11 +36,12 @@ wrdata current.txt ti_re ti_im
 """
 
 
-def deck(header, netlist, on):
+def deck(header, netlist, on, schematic=()):
     return "\n".join([
         "E1 loop gain",
         f'.include "{header}"',
         *phases.includes(netlist),
+        *(f'.include "{path}"' for path in schematic),
         "vsupply vdd 0 {vdd}",
         "vvcm vcm_source 0 {vcm}",
         "rvcm vcm_source vcm 1k",
@@ -76,14 +78,28 @@ def margin_of(folder):
     return measure.phase_margin(frequency, measure.loop_gain(tv, ti))
 
 
+def stand_ins(cells):
+    """The xschem netlists of the stages around E1, and the kit's standard cells that the drivers use."""
+    paths = [ROOT / "build/netlist" / f"{cell}.spice" for cell in cells]
+    if missing := [str(path) for path in paths if not path.exists()]:
+        sys.exit(f"e1_loop: {', '.join(missing)} not found; run make netlists")
+    if paths:
+        paths.append(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return paths
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", nargs="*", default=[], metavar="CELL",
+                        help="cells that signoff does not hand over, taken from their xschem netlists")
+    schematic = stand_ins(parser.parse_args().schematic)
     header, netlist, folder, _ = bench.environment("e1_loop")
     margins = {}
     for name, (phase, tick) in CONFIGURATIONS.items():
         run = Path(folder) / name
         run.mkdir(exist_ok=True)
         os.chdir(run)
-        bench.ngspice("loop.cir", deck(header, netlist, phases.controls(phase, tick)))
+        bench.ngspice("loop.cir", deck(header, netlist, phases.controls(phase, tick), schematic))
         margins[name] = margin_of(run)
     for name, (margin, crossings) in margins.items():
         print(f"pm_{name}_deg = {margin:.2f}")
