@@ -3,8 +3,9 @@ Design notes
 
 Each failure met while designing is kept here with its cause and its fix. Figures name the
 bench and corner that made them; every one comes from the schematic (xschem leaf cells with
-the hand-written SPICE above them), simulated through ``signoff sim``. Nothing here comes from
-an extracted layout or from the real-number model, which do not exist yet.
+the hand-written SPICE above them), simulated through ``signoff sim``, except in section Layout
+of the E1 slice, whose figures come from the extracted layout. Nothing here comes from the
+real-number model, which does not exist yet.
 
 OTA gain needed a cascoded input pair
 -------------------------------------
@@ -192,3 +193,106 @@ sampled at the end of each phase), E4 24% (227 uV), the memories' kT/C 5% (CD1 6
 kT/C terms together come to about 130 uV at tt and 150 uV at ff_hot, as budgeted; the OTAs are
 far over their 110 uV. E1's white input density is 35 nV/rtHz and E4's 121 nV/rtHz
 (``noise``, followers with the real bias).
+
+Layout of the E1 slice
+----------------------
+
+The E1 slice (E1 with C1, CIN, CI4_1 to CI4_4, the local array CD1 and their switches) is drawn
+by one Magic script, which ``make layout`` runs in batch. The script reads every device and
+its size from the xschem netlists and the slice's SPICE at run time and places the kit's
+generated devices with spacing taken from their drawn bounding boxes, so a resized device or a
+dummy added to a leaf cell needs no edit of the script.
+
+Floorplan. Every transistor and the compensation resistor stand in one row along the bottom,
+in the order of the netlist, each with the generator's guard ring (a substrate tie for NMOS, an
+n-well tie for PMOS). Above the row lies a routing channel with one Metal3 track for each net of
+the slice. Each terminal rises to the channel on Metal2, and a net with several contacts on one
+device is first joined by a Metal3 strap above that device. Above the channel is the capacitor
+array, with E1's compensation capacitor at its right. Each capacitor plate reaches the channel
+on its own Metal4 wire. Every port is labelled on its track at the track's west end.
+
+.. image:: e1_slice_layout.png
+
+Input pair. XM1 and XM2 (each 20 um / 2 um in the schematic) are split into four fingers of
+5 um each and drawn on one diffusion as AABBBBAA, with the tail on both outer contacts, so both
+devices share one centroid. A dummy finger at each end has its gate, drain and source on the
+tail, which LVS drops as shorted. The pattern needs a multiple of four fingers a device, so the
+script rounds the schematic's finger count up to the next multiple of four.
+
+Capacitor array. The 37 capacitors of C1, CIN, CI4_1 to CI4_4 and CD1 fill an inner array of
+3 rows by 13 columns, whose two spare places hold dummies, inside a ring of dummy units: 75
+places of the 22.305 um unit in all, 38 of them dummies. Each fractional capacitor is drawn at
+its own w and l, centred in a unit place. The generator draws on a 0.01 um grid, so the unit
+comes out at 22.31 um, 0.05% over the schematic in area. The summing-side terminal of every
+capacitor is its top plate (TopMetal1, through TopVia1 beside the plate), and the bus side its
+bottom plate (Metal5). Both plates of each dummy are tied to vss. The array is made as wide as
+it can be within 0.8 of the device row, which keeps the channel short.
+
+Area. The bounding box is 692.04 um by 181.75 um, 125,733 um2 (``e1_slice.area_um2``,
+``signoff run`` of the E1 slice configuration, from the extracted layout). The device row takes
+the width, and of its 690 um the four bus switches take about 280 um.
+
+Wiring capacitance. The extracted slice carries 6.3 pF of wiring capacitance in all
+(``e1_slice.wiring_fF``, same run). Every net is far over the estimated wire load that stood in
+the schematic before the slice was drawn, as the table shows (``signoff extract`` of the E1
+slice configuration, from the extracted layout, summed over every capacitor that touches the
+net).
+
+=================  ============  =============================================================
+net                estimate      extracted
+=================  ============  =============================================================
+summing            25 fF         540 fF (154 fF to vss, 105 fF to out)
+out                40 fF         2644 fF, of which 582 fF to each of bottom1 to bottom4
+cin_top            5 fF          136 fF
+ci4_top1 to 4      5 fF each     187 fF to 200 fF, about 90 fF of each to e4_out
+top1 to top4       5 fF each     152, 260, 294 and 373 fF (top4: 220 fF to bottom4)
+=================  ============  =============================================================
+
+Most of the capacitance of out is the coupling between the interleaved drain and source
+strips of the four bus switches (240 um and 360 um wide, 120 fingers each), which lies across
+the open switch between out and the bottom plate of each CD1 memory. The rest comes from
+tracks of up to 690 um in the channel. With the extraction, ``e1_loop`` reads its least phase
+margin in T1 at tt and ff_hot and in T with the reset closed at ss_cold (``signoff run`` of the
+E1 slice configuration, from the extracted layout, with the stages around E1 from their
+schematics):
+
+=========  ===========  ==============  ============================================
+corner     schematic    extracted       least configuration (extracted)
+=========  ===========  ==============  ============================================
+tt         66.0 deg     61.59 deg       T1
+ss_cold    75.2 deg     73.51 deg       T, reset closed
+ff_hot     65.8 deg     60.49 deg       T1
+=========  ===========  ==============  ============================================
+
+The models configuration takes the same extraction (``signoff sim`` of ``e1_loop`` at tt, whose
+netlist is headed "e1_slice, extracted by Magic") and reads 61.59 deg in T1. The step, sections
+and settling benches have not been run on the extraction. Three parasitics are large enough to
+move the step error and the offset, and stand in the open items: the coupling across the bus
+switches, the capacitance of the floating memory plates to vss, and the coupling between the
+two wires of each capacitor, which run side by side down the gap and add to the capacitor
+itself (220 fF beside the 6.1 pF of CD1_4, 3.6%).
+
+Failures met while drawing it, each with its cause and fix:
+
+- DRC pSD.i and pSD.j (pSD enclosure of a PFET gate, pSD space to an NFET gate, 0.30 um) at
+  every device. With a gate contact at the top only, the generator draws the guard ring close
+  to the free end of each gate. Every device now has gate contacts at both ends.
+- DRC LU.d and LU.d1 (a well or substrate tie more than 6 um from its contact). The ring had
+  contacts only on its lower side. It now has contacts on three sides and none on the top, and
+  the gate connection leaves over the top between the ring's sides, which are set 1.1 um out.
+- DRC M1.d (Metal1 area) at the lone lower gate contact of single-finger switches. A Metal1
+  strip now runs along the lower gate row.
+- DRC CntB.h1 (Metal1 enclosure of a contact bar) at the poly resistor's ends. The resistor is
+  drawn without bar contacts.
+- LVS found no rppd. Magic writes no EXTBlock (111/0) over a poly resistor, so the resistor
+  was no device. ``make layout`` adds EXTBlock over the resistor's poly with 0.18 um of margin.
+- LVS counted 30 NMOS in the layout against 29. The pair's dummies first had their gates on
+  vss, and signoff drops only a device whose gate, drain and source share one net. The dummies
+  now sit on the tail, which made the AABBBBAA pattern necessary.
+- The generator labels a contact shared by two fingers only once, and leaves the last drain of
+  an even finger count unlabelled. The script finds the contacts by their pitch instead.
+- Each generator call makes its cell the edit cell, and the first layout painted the array's
+  wiring into a capacitor cell. Every device cell is now made before the slice is loaded.
+- A configuration of kind analog refuses a bench that holds a cell without layout ("has no
+  layout yet"), and the stages around E1 are not drawn. ``e1_loop`` there takes them from their
+  xschem netlists (option ``--schematic``) and holds only the extracted slice.

@@ -32,16 +32,17 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# pads of each cut: lower layer, half width and half height, then the same for the upper layer
+array set pads {
+    via1 {m1 0.155 0.155 m2 0.1 0.15}
+    via2 {m2 0.1 0.15 m3 0.15 0.1}
+    via3 {m3 0.15 0.1 m4 0.1 0.15}
+    via4 {m4 0.15 0.1 m5 0.15 0.15}
+}
+
 proc via {cut x y} {
-    switch $cut {
-        via1 {rect m1 [expr {$x - 0.155}] [expr {$y - 0.155}] [expr {$x + 0.155}] [expr {$y + 0.155}]
-              rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]}
-        via2 {rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-              rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]}
-        via3 {rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-              rect m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]}
-        via4 {rect m4 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-              rect m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]}
+    foreach {layer half_w half_h} $::pads($cut) {
+        rect $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
     }
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -268,6 +269,7 @@ proc cap_cell {w l} {
     return [list $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
+# every generator call makes its cell the edit cell, so all cells are made before the top cell is loaded
 foreach capacitor $capacitors {cap_cell {*}[lrange $capacitor 0 1]}
 
 # device row
@@ -367,6 +369,7 @@ set channel_top [expr {$channel_bottom + ($tracks - 1) * $pitch}]
 for {set i 0} {$i < $tracks} {incr i} {set track([lindex $order $i]) [expr {$channel_top - $i * $pitch}]}
 
 # capacitor columns, each unit routed down its own two wires in the gap on its left
+# The wires of higher rows lie further from the plates, so that no jog on Metal4 crosses a wire.
 set x 0.0
 set base [expr {$channel_top + 1.0}]
 set falling {}

@@ -27,8 +27,8 @@ at least 89.3 dB of attenuation from 2 kHz to 8 kHz, and every row is held to th
 ## Results
 
 Figures from `signoff sim` runs on the schematic (xschem leaf cells with the hand-written SPICE
-above them). Nothing here comes from an extracted layout or from the real-number model yet;
-`signoff/pending` lists every row that is not met or not built.
+above them), except e1_phase_margin, which comes from the extracted E1 slice. Nothing here comes
+from the real-number model yet; `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -36,8 +36,8 @@ above them). Nothing here comes from an extracted layout or from the real-number
 | step_negative (own row), -200 mV step | 2% of step | - | 1.14% | - | `step_negative`, transistors, schematic |
 | supply_current | 125 uA | 63.9 uA | 47.5 uA | 88.3 uA | `step`, frame average; leaves out the sequencer logic (d_cosim) |
 | offset (reported) | - | -0.59 mV | -0.74 mV | -2.87 mV | `step`, before the step |
-| e1_phase_margin | 55 deg | 66.0 deg | 75.2 deg | 65.8 deg | `e1_loop`, schematic (E1 slice not drawn yet) |
-| e1_settling | 6 us | 3.19 us | 3.45 us | 3.19 us | `e1_settle`, schematic (E1 slice not drawn yet) |
+| e1_phase_margin | 55 deg | 61.6 deg | 73.5 deg | 60.5 deg | `e1_loop`, extracted E1 slice (`signoff run signoff/e1_slice.toml`) |
+| e1_settling | 6 us | 3.19 us | 3.45 us | 3.19 us | `e1_settle`, schematic, before the E1 slice was drawn |
 | amplifier_stability | 55 deg | 73.1 deg | 74.7 deg | 69.3 deg | `amps`, schematic |
 | bias_startup | 20 us | 1.67 us | 1.66 us | 1.47 us | `startup`, schematic |
 | noise (estimate) | 200 uV rms | 464 uV | 425 uV | 543 uV | `noise`, schematic: kT/C and OTA terms through the recursion's noise gains |
@@ -47,14 +47,18 @@ above them). Nothing here comes from an extracted layout or from the real-number
 The whole filter runs at every corner with the sequencer driving every switch through the phase
 drivers. At tt the step error is exactly at the 2% limit, with no margin. Nearly all of it is an
 offset that builds up after reset: the charge and gate leakage of the summing-node switches. The
-same effect takes ff_hot to 3.46%, and the noise estimate is more than twice its limit. The
-real-number model, the sequencer's own benches and flow, the drawn E1 slice, the datasheet and the
-planted faults are not built yet. Each of these is a row of `signoff/pending`, with its figure.
+same effect takes ff_hot to 3.46%, and the noise estimate is more than twice its limit. The E1
+slice is drawn and signs off on its own (DRC, LVS, extraction and e1_phase_margin), and the models
+configuration now simulates its extraction, whose wiring capacitance is far over the estimated
+loads; the step rows have not been run on it yet. The real-number model, the sequencer's own
+benches and flow, the datasheet and three of the four planted faults are not built yet. Each of
+these is a row of `signoff/pending`, with its figure.
 
 ## Set-up
 
 The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice with XSPICE and the Icarus
-co-simulation library (`ivlng`), xschem, Icarus Verilog, Python 3 with NumPy and pytest, and
+co-simulation library (`ivlng`), xschem, Magic, Icarus Verilog, Python 3 with NumPy and pytest,
+the KLayout Python module (`$PYTHON_EXE`, default python3), and
 `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of
 the specification; only its last line SIGNOFF PASS means signed off.
 
@@ -83,6 +87,7 @@ the specification; only its last line SIGNOFF PASS means signed off.
 | rtl/ | the sequencer |
 | model/ | the capacitor mapping with the ideal response, and the measurements the benches use |
 | benches/ | ngspice decks and the command benches (step, loop, settling) |
-| signoff/ | the configuration, the locked limits and the open items |
+| layout/ | the Magic script that draws the E1 slice (`make layout`) |
+| signoff/ | the configurations, the locked limits and the open items |
 | doc/ | design notes and the design review |
 | tests/ | pytest tests of the mapping, the measurements and the sequencer's controls |
