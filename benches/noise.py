@@ -1,10 +1,11 @@
 """In-band output noise, 10 Hz to 500 Hz, as an estimate.
 
-ngspice has no periodic noise analysis, so each sampled error is taken apart: kT/C of every
-capacitor that is switched, with the capacitance that the netlist gives at this corner, and the
-wideband noise of each OTA in the closed loop of each phase, from .noise of the OTA alone. The
-OTAs' own in-band noise is added through the gain that an offset of that OTA has at the output.
-Each term reaches the output through the noise gains of the frame recursion.
+ngspice has no periodic noise analysis, so each sampled error is taken apart. At every instant
+where a switch freezes a plate difference, the biquad is held in the switch state of that moment
+and .noise gives the variance and covariance of the frozen differences, device by device, so
+that each OTA's share is known. kT/C of every switched capacitor comes from the capacitance that
+the netlist gives at this corner. Each term reaches the output through the frame recursion of
+the noise model, with the samples that several sections share kept as one source.
 """
 
 import math
@@ -21,11 +22,28 @@ import bench  # noqa: E402
 import mapping  # noqa: E402
 import measure  # noqa: E402
 import noise_model  # noqa: E402
+import phases  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-AMPLIFIERS = ("e1", "e2", "e3", "e4", "e5")
 BAND = (10.0, 500.0)
 PROBE = 1e6
+
+# below 1 kHz an OTA's noise is an offset that the auto-zero and the differences remove
+SWEEP = (1e3, 1e9)
+
+GROUPS = {"e1": ".xe1.xamp.", "e2": ".xcore.xe2.", "e3": ".xcore.xe3.", "e4": ".xcore.xe4.", "e5": ".xcore.xe5."}
+
+# switch state of each sampling instant, with CI4 split into CI4_1 to CI4_4 (2.3956 units each)
+SECTION_PROBES = ("c1", "e1_out - e1_sum"), ("cd2", "e1_out - e2_sum"), ("cd4", "e2_out - e4_sum")
+EVENTS = {
+    "t_azero": {"on": {"c1_rst", "cin_sum", "cin_vcm", "c3a", "ci4_sum"}, "ci4": 4,
+                "probes": (("reference", "e1_sum - e4_out"), ("output", "e1_out - e3_sum"))},
+    "t_input": {"on": {"cin_sum", "cin_vin"}, "ci4": 1, "probes": (("input", "e1_out - e1_sum"),)},
+    **{f"t{section}": {"on": {f"s{section}", "ci4_sum"} | ({"c3a", "hold"} if section == 4 else set()), "ci4": 1,
+                       "probes": tuple(((name, section), node) for name, node in SECTION_PROBES)
+                       + ((("output", "e3_out + e1_out - e1_sum"),) if section == 4 else ())}
+       for section in range(1, 5)},
+}
 
 CAPACITORS = """\
 * capacitances at this corner, from the current of a 1 V ac drive
@@ -44,10 +62,9 @@ xth th_in hold 0 vdd vdd 0 th
 vth_in th_in 0 0
 """
 
-AMPLIFIER = """\
-xbias vdd 0 ib_e1 ib_e2 ib_e3 ib_e4 ib_e5 bias
-{followers}
-"""
+FOLLOWERS = ("e3", "e5")
+CAPACITANCES = (["c_cu_b", "c_c4_b", "c_ci_b"] + [f"c_{name}_b{i}" for name in ("cd1", "cd2", "cd4") for i in range(1, 5)]
+                + ["c_hold"])
 
 
 def capacitor_deck(header, netlist):
@@ -57,30 +74,64 @@ def capacitor_deck(header, netlist):
         arrays.append(f"x{name} {nodes} {name}_array")
         for i in range(1, 5):
             arrays += [f"v{name}_t{i} {name}_t{i} 0 dc 0 ac 1", f"v{name}_b{i} {name}_b{i} 0 0"]
-    names = ["cu_b", "c4_b", "ci_b"] + [f"{name}_b{i}" for name in ("cd1", "cd2", "cd4") for i in range(1, 5)]
-    lets = [f"let c_{node} = abs(imag(v{node}#branch)) / (2 * pi * {PROBE:g})" for node in names]
-    lets.append(f"let c_hold = abs(imag(vhold#branch)) / (2 * pi * {PROBE:g})")
+    lets = [f"let {name} = abs(imag(v{name[2:]}#branch)) / (2 * pi * {PROBE:g})" for name in CAPACITANCES]
     return "\n".join([
         "noise estimate: capacitances", f'.include "{header}"', f'.include "{netlist}"',
         "vdd vdd 0 {vdd}", CAPACITORS.format(arrays="\n".join(arrays)),
-        ".control", f"ac lin 1 {PROBE:g} {PROBE:g}", *lets,
-        "print " + " ".join(f"c_{node}" for node in names) + " c_hold", ".endc", ".end"])
+        ".control", f"ac lin 1 {PROBE:g} {PROBE:g}", *lets, "print " + " ".join(CAPACITANCES), ".endc", ".end"])
 
 
-def amplifier_deck(header, netlist):
-    followers = []
-    for name in AMPLIFIERS:
-        followers += [f"v{name} in_{name} 0 dc {{vcm}} ac 1", f"x{name} vdd 0 in_{name} out_{name} out_{name} ib_{name} ota_{name}",
-                      f"cload_{name} out_{name} 0 1p"]
-    control = [".control"]
-    for index, name in enumerate(AMPLIFIERS):
+def follower_deck(header, netlist):
+    """E3 and E5 as followers with the bias; their slow noise reaches the output as their offsets do."""
+    lines = ["noise estimate: followers", f'.include "{header}"', f'.include "{netlist}"', "vdd vdd 0 {vdd}",
+             "xbias vdd 0 ib_e1 ib_e2 ib_e3 ib_e4 ib_e5 bias"]
+    for name in FOLLOWERS:
+        lines += [f"v{name} in_{name} 0 dc {{vcm}} ac 1", f"x{name} vdd 0 in_{name} out_{name} out_{name} ib_{name} ota_{name}",
+                  f"xload_{name} out_{name} 0 cap_cmim w=57.6u l=57.6u"]
+    lines.append(".control")
+    for index, name in enumerate(FOLLOWERS):
         # each noise analysis makes a spectrum plot and a total plot
-        control += [f"noise v(out_{name}) v{name} dec 20 1 100meg", f"setplot noise{2 * index + 1}",
-                    f"wrdata noise_{name}.txt inoise_spectrum"]
-        control += ["ac dec 20 1k 1g", f"wrdata gain_{name}.txt vm(out_{name})"]
-    control += [".endc", ".end"]
-    return "\n".join(["noise estimate: amplifiers", f'.include "{header}"', f'.include "{netlist}"',
-                      "vdd vdd 0 {vdd}", AMPLIFIER.format(followers="\n".join(followers)), *control])
+        lines += [f"noise v(out_{name}) v{name} dec 20 1 100meg", f"setplot noise{2 * index + 1}",
+                  f"wrdata follower_{name}.txt inoise_spectrum"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def probe_pairs(count):
+    """Outputs whose variances give the covariance of count probes: each probe, then each difference."""
+    return [(a, None) for a in range(count)] + [(a, b) for a in range(count) for b in range(a + 1, count)]
+
+
+def event_deck(header, netlist, event):
+    spec = EVENTS[event]
+    lines = [f"noise estimate: {event}", f'.include "{header}"', *phases.includes(netlist),
+             "vsupply vdd 0 {vdd}", "vvcm vcm_source 0 {vcm}", "rvcm vcm_source vcm 1k",
+             "vin_source in_source 0 dc {vcm} ac 1", "rin in_source vin 10k",
+             *phases.static_controls(spec["on"]), phases.biquad_instance(out="e1_out", amp_out="e1_out"),
+             "xload vout 0 cap_cmim w=57.6u l=57.6u"]
+    # CI4_2 to CI4_4 in parallel with the drawn CI4 while they are auto-zeroed
+    lines += [f"xci4_{k} e1_sum e4_out cap_ci4" for k in range(2, spec["ci4"] + 1)]
+    # 1 GH from each output to its summing node sets the operating point and is open above a few hertz
+    lines += [f"ldc_{name} {name}_out {name}_sum 1e9" for name in ("e1", "e2", "e3", "e4")]
+    lines += [".options rshunt=1e12"]
+    lines += [f"bprobe{k} probe{k} 0 v = {expression_of(node)}" for k, (_, node) in enumerate(spec["probes"])]
+    lines.append(".control")
+    for index, (a, b) in enumerate(probe_pairs(len(spec["probes"]))):
+        output = f"v(probe{a})" if b is None else f"v(probe{a},probe{b})"
+        lines += [f"noise {output} vin_source dec 10 {SWEEP[0]:g} {SWEEP[1]:g} 1", f"setplot noise{2 * index + 1}",
+                  f"write {event}_{index}.raw"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def expression_of(text):
+    terms = text.replace("-", "+ -").split("+")
+    parts = []
+    for term in terms:
+        term = term.strip()
+        if not term:
+            continue
+        sign = "-" if term.startswith("-") else "+"
+        parts.append(f"{sign} v({term.lstrip('-').strip()})")
+    return " ".join(parts).lstrip("+ ")
 
 
 def read_printed(path, names):
@@ -108,72 +159,149 @@ def read_two(path):
     return table[:, 0], table[:, 1]
 
 
-def amplifier_figures(name):
-    """(white input density V^2/Hz, in-band input noise V rms, unity-gain bandwidth Hz) of one OTA."""
-    frequency, density = read_two(f"noise_{name}.txt")
-    white = float(np.median(density[(frequency >= 1e5) & (frequency <= 1e6)] ** 2))
+def read_raw(path):
+    """(names, points by variables) of a binary ngspice raw file with real data."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise measure.MeasureError(f"{path}: no binary data")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        variables = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        count = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        start = header.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise measure.MeasureError(f"{path}: header lacks its variable or point count") from None
+    if "Flags: real" not in header:
+        raise measure.MeasureError(f"{path}: not a real-valued plot")
+    names = [line.split("\t")[2] for line in header[start:start + variables]]
+    body = data[marker + len(b"Binary:\n"):]
+    if len(names) != variables or len(body) != 8 * variables * count:
+        raise measure.MeasureError(f"{path}: {len(body)} bytes of data for {variables} variables and {count} points")
+    table = np.frombuffer(body, dtype="<f8").reshape(count, variables)
+    if not np.all(np.isfinite(table)):
+        raise measure.MeasureError(f"{path}: holds values that are not finite")
+    return names, table
+
+
+def group_variances(names, table, groups=GROUPS):
+    """Variance of one noise output from each group of devices, over the whole sweep."""
+    if not names or names[0] != "frequency":
+        raise measure.MeasureError("the first column of a noise plot must be its frequency")
+    frequency = table[:, 0]
+    if frequency.size < 10 or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("the noise sweep has too few or unordered points")
+    known = set(names)
+    found = {group: 0.0 for group in groups}
+    members = {group: 0 for group in groups}
+    for column, name in enumerate(names):
+        # device totals only: a component's name is its device's name and a suffix
+        if not name.startswith("onoise_") or "." not in name or name.rsplit("_", 1)[0] in known:
+            continue
+        for group, path in groups.items():
+            if path in name:
+                found[group] += float(np.trapezoid(table[:, column] ** 2, frequency))
+                members[group] += 1
+    empty = [group for group, count in members.items() if not count]
+    if empty:
+        raise measure.MeasureError(f"no noise source found in {', '.join(empty)}")
+    return found
+
+
+def covariances(variances, count):
+    """{group: covariance matrix of count probes} from the variances of each probe and each difference."""
+    pairs = probe_pairs(count)
+    if len(variances) != len(pairs):
+        raise measure.MeasureError(f"{len(variances)} noise runs for {count} probes, expected {len(pairs)}")
+    found = {}
+    for group in variances[0]:
+        matrix = np.zeros((count, count))
+        for (a, b), values in zip(pairs, variances):
+            if b is None:
+                matrix[a, a] = values[group]
+        for (a, b), values in zip(pairs, variances):
+            if b is not None:
+                matrix[a, b] = matrix[b, a] = (matrix[a, a] + matrix[b, b] - values[group]) / 2
+        found[group] = matrix
+    return found
+
+
+def in_band(path):
+    frequency, density = read_two(path)
     band = (frequency >= BAND[0]) & (frequency <= BAND[1])
-    in_band = math.sqrt(float(np.trapezoid(density[band] ** 2, frequency[band])))
-    sweep, gain = read_two(f"gain_{name}.txt")
-    below = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
-    if not below.size:
-        raise measure.MeasureError(f"the {name} follower has no -3 dB point below 1 GHz")
-    return white, in_band, float(sweep[below[0]])
+    return math.sqrt(float(np.trapezoid(density[band] ** 2, frequency[band])))
 
 
-def sampled(white, bandwidth, beta):
-    """Output variance of a one-pole closed loop: S / beta^2 over (pi / 2) beta GBW."""
-    return white / beta**2 * math.pi / 2 * beta * bandwidth
-
-
-def terms(capacitance, amplifiers, kelvin, b=mapping.B_SECTIONS, c=mapping.C_SHARED):
-    """{term: output V rms in band}."""
+def terms(capacitance, sampled, slow, kelvin, gains=None, b=mapping.B_SECTIONS, c=mapping.C_SHARED):
+    """{term: output V rms in band}. sampled maps each event to {group: covariance of its probes}."""
+    gains = gains or noise_model.Gains()
     kt = BOLTZMANN * kelvin
-    ratios = mapping.map_capacitors(b, c)
     unit, unit_e4, ci4, hold = capacitance["c_cu_b"], capacitance["c_c4_b"], capacitance["c_ci_b"], capacitance["c_hold"]
     power = {}
 
-    def add(term, variance, gain):
-        power[term] = power.get(term, 0.0) + variance * gain
+    def add(term, variance, *where):
+        power[term] = power.get(term, 0.0) + gains.power([[variance]], list(where))
 
     # input branch: CIN sampled twice, and C1's reset with CIN on the summing node
-    add("ktc_input", 2 * kt / unit + kt * 2 * unit / unit**2, noise_model.power_gain("input"))
+    add("ktc_input", 2 * kt / unit + kt * 2 * unit / unit**2, "input")
     for section in range(1, 5):
-        add("ktc_cd1", kt / capacitance[f"c_cd1_b{section}"], noise_model.power_gain("cd1", section))
-        add("ktc_cd2", kt / capacitance[f"c_cd2_b{section}"], noise_model.power_gain("cd2", section))
-        add("ktc_cd4", kt / capacitance[f"c_cd4_b{section}"], noise_model.power_gain("cd4", section))
-        add("ktc_ci4", kt / ci4, noise_model.power_gain("ci4", section))
-        add("ktc_resets", kt / unit, noise_model.power_gain("e2", section))
-        add("ktc_resets", kt / unit_e4, noise_model.power_gain("e4", section))
-        bi = b[section - 1]
-        beta = {"e1": (1 + bi) / (1 + bi + ratios["ci4"][0]), "e2": 1 / (1 + bi), "e4": 1 / (1 + ratios["cd4"][section - 1])}
-        for name in ("e1", "e2", "e4"):
-            white, _, bandwidth = amplifiers[name]
-            add(f"ota_{name}", sampled(white, bandwidth, beta[name]), noise_model.power_gain(name, section))
-    add("ktc_output", kt / unit + kt / unit + kt / hold, noise_model.power_gain("output"))
-    white, _, bandwidth = amplifiers["e3"]
-    add("ota_e3", sampled(white, bandwidth, 0.5), noise_model.power_gain("output"))
-    # slow noise of the OTAs reaches the output as their offsets do; E2's and E4's are differenced away
-    add("ota_e1", (amplifiers["e1"][1] * noise_model.offset_gain("ci4")) ** 2, 1.0)
-    add("ota_e3", amplifiers["e3"][1] ** 2, 1.0)
-    add("ota_e5", amplifiers["e5"][1] ** 2, 1.0)
-    return {term: math.sqrt(value) for term, value in power.items()}
+        add("ktc_cd1", kt / capacitance[f"c_cd1_b{section}"], ("cd1", section))
+        add("ktc_cd2", kt / capacitance[f"c_cd2_b{section}"], ("cd2", section))
+        add("ktc_cd4", kt / capacitance[f"c_cd4_b{section}"], ("cd4", section))
+        add("ktc_ci4", kt / ci4, ("ci4", section))
+        add("ktc_resets", kt / unit, ("e2", section))
+        add("ktc_resets", kt / unit_e4, ("e4", section))
+    # E4's reset in T is the level that all four CI4_i are auto-zeroed against
+    add("ktc_shared_e4_reset", kt / unit_e4, "reference")
+    add("ktc_output", kt / unit + kt / unit + kt / hold, "output")
+
+    for event, groups in sampled.items():
+        where = [point for point, _ in EVENTS[event]["probes"]]
+        for group, covariance in groups.items():
+            term = f"ota_{group}"
+            power[term] = power.get(term, 0.0) + gains.power(covariance, where)
+    for group, value in slow.items():
+        power[f"ota_{group}"] = power.get(f"ota_{group}", 0.0) + value**2
+    return {term: math.sqrt(max(value, 0.0)) for term, value in power.items()}
+
+
+def sampled_noise(header, netlist):
+    found = {}
+    for event, spec in EVENTS.items():
+        bench.ngspice(f"{event}.cir", event_deck(header, netlist, event))
+        count = len(spec["probes"])
+        variances = []
+        for index in range(len(probe_pairs(count))):
+            raw = Path(f"{event}_{index}.raw")
+            variances.append(group_variances(*read_raw(raw)))
+            raw.unlink()
+        found[event] = covariances(variances, count)
+    return found
 
 
 def main():
     header, netlist, folder, _ = bench.environment("noise")
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     bench.ngspice("capacitors.cir", capacitor_deck(header, netlist))
-    names = ["c_cu_b", "c_c4_b", "c_ci_b"] + [f"c_{name}_b{i}" for name in ("cd1", "cd2", "cd4") for i in range(1, 5)] + ["c_hold"]
-    capacitance = read_printed("capacitors.log", names)
-    bench.ngspice("amplifiers.cir", amplifier_deck(header, netlist))
-    amplifiers = {name: amplifier_figures(name) for name in AMPLIFIERS}
-    found = terms(capacitance, amplifiers, kelvin)
+    capacitance = read_printed("capacitors.log", CAPACITANCES)
+    bench.ngspice("followers.cir", follower_deck(header, netlist))
+    slow = {name: in_band(f"follower_{name}.txt") for name in FOLLOWERS}
+    sampled = sampled_noise(header, netlist)
+    found = terms(capacitance, sampled, slow, kelvin)
     total, shares = measure.rms_sum(found)
+
     print("noise is an estimate: sampled kT/C and OTA terms through the frame recursion's noise gains")
     for term, value in found.items():
         print(f"{term}_uvrms = {value * 1e6:.2f}")
         print(f"{term}_share = {shares[term]:.3f}")
+    for event, groups in sampled.items():
+        for group, covariance in groups.items():
+            for (point, _), variance in zip(EVENTS[event]["probes"], np.diag(covariance)):
+                label = point if isinstance(point, str) else point[0]
+                print(f"sampled_{event}_{label}_{group}_uvrms = {math.sqrt(max(variance, 0.0)) * 1e6:.2f}")
     print(f"unit_pf = {capacitance['c_cu_b'] * 1e12:.4f}")
     print(f"inband_uvrms = {total * 1e6:.2f}")
 
