@@ -33,16 +33,18 @@ SWEEP = (1e3, 1e9)
 
 GROUPS = {"e1": ".xe1.xamp.", "e2": ".xcore.xe2.", "e3": ".xcore.xe3.", "e4": ".xcore.xe4.", "e5": ".xcore.xe5."}
 
-# switch state of each sampling instant, with CI4 split into CI4_1 to CI4_4 (2.3956 units each)
-SECTION_PROBES = ("c1", "e1_out - e1_sum"), ("cd2", "e1_out - e2_sum"), ("cd4", "e2_out - e4_sum")
+# switch state of each sampling instant, with CI4 split into CI4_1 to CI4_4 (2.3956 units each);
+# each probe is the plate difference that a capacitor keeps, read on its own plates behind its switches
+CORE, SLICE = "xbiquad.xcore.", "xbiquad.xe1."
 EVENTS = {
     "t_azero": {"on": {"c1_rst", "cin_sum", "cin_vcm", "c3a", "ci4_sum"}, "ci4": 4,
-                "probes": (("reference", "e1_sum - e4_out"), ("output", "e1_out - e3_sum"))},
+                "probes": (("reference", f"{SLICE}ci4_top - e4_out"), ("output", f"{CORE}c3a_bottom - {CORE}c3a_top"))},
     "t_input": {"on": {"cin_sum", "cin_vin"}, "ci4": 1, "probes": (("input", "e1_out - e1_sum"),)},
-    **{f"t{section}": {"on": {f"s{section}", "ci4_sum"} | ({"c3a", "hold"} if section == 4 else set()), "ci4": 1,
-                       "probes": tuple(((name, section), node) for name, node in SECTION_PROBES)
-                       + ((("output", "e3_out + e1_out - e1_sum"),) if section == 4 else ())}
-       for section in range(1, 5)},
+    **{f"t{i}": {"on": {f"s{i}", "ci4_sum"} | ({"c3a", "hold"} if i == 4 else set()), "ci4": 1,
+                 "probes": ((("c1", i), "e1_out - e1_sum"), (("cd1", i), f"{SLICE}bottom{i} - {SLICE}top{i}"),
+                 (("cd2", i), f"{CORE}e2_bottom{i} - {CORE}e2_top{i}"), (("cd4", i), f"{CORE}e4_bottom{i} - {CORE}e4_top{i}"))
+                 + ((("output", f"{CORE}held + e1_out - e1_sum"),) if i == 4 else ())}
+       for i in range(1, 5)},
 }
 
 CAPACITORS = """\

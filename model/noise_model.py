@@ -15,9 +15,8 @@ taken in Ti itself.
 
 The injection points:
 
-    c1         C1 and CD1_i at the end of Ti (both hold O1 - S1)
-    cd1        CD1_i alone
-    cd2, cd4   CD2_i, CD4_i
+    c1         C1 at the end of Ti
+    cd1        CD1_i, cd2 CD2_i, cd4 CD4_i
     e2, e4     reset errors of Ti
     ci4        CI4_i's own reference
     input      C1 at the end of T
@@ -76,11 +75,10 @@ def run(frames, sources, b=mapping.B_SECTIONS, c=mapping.C_SHARED):
             v_new = (v + bi * s["d1"] + c * s["d2"] - ci4 * k * s["d4"] + ci4 * k * e2 - ci4 * e4 + ci4 * r) / (1 + bi + c)
             w = -bi * (v_new - s["d2"]) + e2
 
-            sampled = taken[("c1", section)][m]
-            s["d1"] = v_new + sampled + taken[("cd1", section)][m]
+            s["d1"] = v_new + taken[("cd1", section)][m]
             s["d2"] = v_new + taken[("cd2", section)][m]
             s["d4"] = w + taken[("cd4", section)][m]
-            v = v_new + sampled
+            v = v_new + taken[("c1", section)][m]
         out[m] = -v + taken["output"][m]
     return out
 
