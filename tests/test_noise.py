@@ -1,4 +1,5 @@
 import math
+import struct
 
 import numpy as np
 import pytest
@@ -9,9 +10,13 @@ import noise
 import noise_model
 
 
+@pytest.fixture(scope="module")
+def gains():
+    return noise_model.Gains()
+
+
 def test_recursion_without_noise_is_the_ideal_filter():
-    steps = np.ones(60)
-    assert noise_model.run(60, {"input": steps}) == pytest.approx(mapping.step_response(60), abs=1e-12)
+    assert noise_model.run(60, {"signal": np.ones(60)}) == pytest.approx(mapping.step_response(60), abs=1e-12)
 
 
 def test_white_output_noise_keeps_its_share_of_the_band():
@@ -19,42 +24,86 @@ def test_white_output_noise_keeps_its_share_of_the_band():
     assert noise_model.power_gain("output") == pytest.approx(490 / 8000, rel=0.02)
 
 
+def test_shared_reference_against_separate_ones():
+    # one sample shared by the four CI4_i reaches the output 1.71 times in rms, four separate ones 0.99 times
+    shared = noise_model.power_gain("reference")
+    separate = sum(noise_model.power_gain(("ci4", section)) for section in range(1, 5))
+    assert math.sqrt(shared) == pytest.approx(1.71, rel=0.01)
+    assert math.sqrt(separate) == pytest.approx(0.99, rel=0.01)
+    assert noise_model.power_gain([("ci4", section) for section in range(1, 5)]) == pytest.approx(shared)
+
+
 def test_offset_gains():
-    # CI4 reset to vcm charges each of the four sections with CI4 times the offset
-    assert noise_model.offset_gain("ci4") == pytest.approx(4 * 2.3956, rel=1e-3)
-    assert noise_model.offset_gain("input") == pytest.approx(1.0, rel=1e-6)
+    # a constant error in CI4's reference charges each of the four sections with CI4 times it
+    assert noise_model.offset_gain("reference") == pytest.approx(-4 * 2.3956, rel=1e-3)
+    assert noise_model.offset_gain("ci4") == pytest.approx(-4 * 2.3956, rel=1e-3)
+    assert noise_model.offset_gain("input") == pytest.approx(-1.0, rel=1e-6)
     assert noise_model.offset_gain("cd2") == pytest.approx(0.0, abs=1e-9)
     assert noise_model.offset_gain("e2") == pytest.approx(0.0, abs=1e-9)
 
 
 def test_second_difference_memory_of_section_one_dominates():
-    gains = [noise_model.power_gain("cd4", section) for section in range(1, 5)]
+    gains = [noise_model.power_gain(("cd4", section)) for section in range(1, 5)]
     assert gains[0] == max(gains) and gains[0] > 10 * gains[3]
 
 
-def test_sampled_closed_loop_noise():
-    # one pole at beta * GBW: S / beta^2 * pi / 2 * beta * GBW
-    assert noise.sampled(1e-15, 1e6, 0.5) == pytest.approx(1e-15 * 4 * math.pi / 2 * 0.5e6)
-    assert noise.sampled(1e-15, 2e6, 1.0) == pytest.approx(2 * noise.sampled(1e-15, 1e6, 1.0))
+def test_correlated_samples_add_with_their_sign(gains):
+    one = gains.power([[1.0]], [("cd4", 1)])
+    other = gains.power([[1.0]], [("c1", 1)])
+    same = gains.power(np.ones((2, 2)), [("cd4", 1), ("c1", 1)])
+    opposite = gains.power(np.array([[1.0, -1.0], [-1.0, 1.0]]), [("cd4", 1), ("c1", 1)])
+    assert same + opposite == pytest.approx(2 * (one + other))
+    assert same != pytest.approx(opposite, rel=0.05)
+    assert same == pytest.approx(noise_model.power_gain([("cd4", 1), ("c1", 1)]), rel=1e-9)
 
 
-CAPACITANCE = {"c_cu_b": 0.75e-12, "c_c4_b": 2.5e-12, "c_ci_b": 1.8e-12, "c_hold": 1e-12,
-               **{f"c_{name}_b{i}": 1e-12 for name in ("cd1", "cd2", "cd4") for i in range(1, 5)}}
-QUIET = {name: (0.0, 0.0, 1e6) for name in noise.AMPLIFIERS}
+def test_unknown_point_fails(gains):
+    with pytest.raises(KeyError):
+        noise_model.power_gain(("cd3", 1))
+    with pytest.raises(KeyError):
+        gains.power([[1.0]], [("cd1", 5)])
+    with pytest.raises(ValueError):
+        gains.power(np.eye(2), [("cd1", 1)])
 
 
-def test_ktc_terms_follow_temperature_and_capacitance():
-    cold = noise.terms(CAPACITANCE, QUIET, 300)
-    hot = noise.terms(CAPACITANCE, QUIET, 600)
-    assert hot["ktc_cd4"] == pytest.approx(math.sqrt(2) * cold["ktc_cd4"])
-    bigger = dict(CAPACITANCE, **{f"c_cd4_b{i}": 4e-12 for i in range(1, 5)})
-    assert noise.terms(bigger, QUIET, 300)["ktc_cd4"] == pytest.approx(cold["ktc_cd4"] / 2)
-    assert cold["ota_e1"] == 0.0
+def test_covariance_from_variances_of_sums_and_differences():
+    # probes a and b with var 4 and 9 and covariance 3: var(a - b) = 4 + 9 - 6
+    runs = [{"e1": 4.0}, {"e1": 9.0}, {"e1": 7.0}]
+    assert noise.covariances(runs, 2)["e1"] == pytest.approx(np.array([[4.0, 3.0], [3.0, 9.0]]))
+    swapped = [{"e1": 9.0}, {"e1": 4.0}, {"e1": 7.0}]
+    assert noise.covariances(swapped, 2)["e1"] == pytest.approx(np.array([[9.0, 3.0], [3.0, 4.0]]))
+    with pytest.raises(measure.MeasureError):
+        noise.covariances(runs[:2], 2)
 
 
-def test_slow_e1_noise_reaches_the_output_like_its_offset():
-    slow = dict(QUIET, e1=(0.0, 10e-6, 1e6))
-    assert noise.terms(CAPACITANCE, slow, 300)["ota_e1"] == pytest.approx(10e-6 * 4 * 2.3956, rel=1e-3)
+def test_probe_expression():
+    assert noise.expression_of("a.b - c") == "v(a.b) - v(c)"
+    assert noise.expression_of("held + e1_out - e1_sum") == "v(held) + v(e1_out) - v(e1_sum)"
+
+
+def raw_file(path, names, rows):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body)
+
+
+DEVICES = ["frequency", "onoise_spectrum", "onoise_n.xbiquad.xe1.xamp.xm1.nsg13_lv_nmos",
+           "onoise_n.xbiquad.xe1.xamp.xm1.nsg13_lv_nmos_flicker", "onoise_n.xbiquad.xcore.xe4.xm1.nsg13_lv_nmos",
+           "onoise_n.xbiquad.xcore.xe4.xr1.nr1", "onoise_n.xbiquad.xcore.xe4.xr1.nr1_body 1/f noise",
+           "onoise_n.xbiquad.xe1.xcd1_sum1.xm1.nsg13_lv_nmos"]
+
+
+def test_group_variances_of_a_known_spectrum(tmp_path):
+    # flat 1 uV/rtHz from E1's pair over 1 kHz to 1 MHz gives 1e-12 * 999e3 V^2; E4 has two devices at 2 and 1 uV/rtHz
+    frequency = np.linspace(1e3, 1e6, 50)
+    rows = [[f, 9, 1e-6, 5e-6, 2e-6, 1e-6, 7e-6, 3e-6] for f in frequency]
+    raw_file(tmp_path / "a.raw", DEVICES, rows)
+    groups = {"e1": ".xe1.xamp.", "e4": ".xcore.xe4."}
+    found = noise.group_variances(*noise.read_raw(tmp_path / "a.raw"), groups)
+    assert found["e1"] == pytest.approx(1e-12 * 999e3)
+    assert found["e4"] == pytest.approx(5e-12 * 999e3)
 
 
 def test_missing_or_garbled_simulator_output(tmp_path):
@@ -66,3 +115,52 @@ def test_missing_or_garbled_simulator_output(tmp_path):
         noise.read_two(tmp_path / "noise.txt")
     with pytest.raises(measure.MeasureError):
         noise.read_two(tmp_path / "absent.txt")
+    with pytest.raises(measure.MeasureError):
+        noise.read_raw(tmp_path / "absent.raw")
+    rows = [[f, 1, 1e-6, 0, 1e-6, 0, 0, 0] for f in np.linspace(1e3, 1e6, 20)]
+    raw_file(tmp_path / "short.raw", DEVICES, rows)
+    (tmp_path / "short.raw").write_bytes((tmp_path / "short.raw").read_bytes()[:-8])
+    with pytest.raises(measure.MeasureError, match="bytes"):
+        noise.read_raw(tmp_path / "short.raw")
+    raw_file(tmp_path / "nan.raw", DEVICES, [[f, float("nan"), 0, 0, 0, 0, 0, 0] for f in np.linspace(1e3, 1e6, 20)])
+    with pytest.raises(measure.MeasureError, match="finite"):
+        noise.read_raw(tmp_path / "nan.raw")
+    # a group with no device at all is a broken netlist, never a quiet amplifier
+    raw_file(tmp_path / "few.raw", DEVICES, rows)
+    with pytest.raises(measure.MeasureError, match="e5"):
+        noise.group_variances(*noise.read_raw(tmp_path / "few.raw"), {"e1": ".xe1.xamp.", "e5": ".xcore.xe5."})
+
+
+CAPACITANCE = {"c_cu_b": 0.75e-12, "c_c4_b": 2.5e-12, "c_ci_b": 1.8e-12, "c_hold": 1e-12,
+               **{f"c_{name}_b{i}": 1e-12 for name in ("cd1", "cd2", "cd4") for i in range(1, 5)}}
+
+
+def test_ktc_terms_follow_temperature_and_capacitance(gains):
+    cold = noise.terms(CAPACITANCE, {}, {}, 300, gains)
+    hot = noise.terms(CAPACITANCE, {}, {}, 600, gains)
+    assert hot["ktc_cd4"] == pytest.approx(math.sqrt(2) * cold["ktc_cd4"])
+    bigger = dict(CAPACITANCE, **{f"c_cd4_b{i}": 4e-12 for i in range(1, 5)})
+    assert noise.terms(bigger, {}, {}, 300, gains)["ktc_cd4"] == pytest.approx(cold["ktc_cd4"] / 2)
+    # E4's reset in T is one sample for all four sections
+    variance = noise.BOLTZMANN * 300 / 2.5e-12
+    assert cold["ktc_shared_e4_reset"] == pytest.approx(math.sqrt(variance * noise_model.power_gain("reference")), rel=1e-3)
+
+
+def test_sampled_terms_through_their_points(gains):
+    # 10 uV rms on C1 at the end of T4 alone, then with the held output moving the opposite way
+    alone = {"t4": {"e1": np.diag([1e-10, 0, 0, 0, 0])}}
+    found = noise.terms(CAPACITANCE, alone, {}, 300, gains)
+    assert found["ota_e1"] == pytest.approx(math.sqrt(1e-10 * noise_model.power_gain(("c1", 4))))
+    matrix = np.zeros((5, 5))
+    matrix[0, 0] = matrix[4, 4] = 1e-10
+    matrix[0, 4] = matrix[4, 0] = 1e-10
+    # C1 and the held output moving together cancel in the frame that reads them
+    both = noise.terms(CAPACITANCE, {"t4": {"e1": matrix}}, {}, 300, gains)
+    expected = 1e-10 * noise_model.power_gain([("c1", 4), "output"])
+    assert both["ota_e1"] == pytest.approx(math.sqrt(expected), rel=1e-6)
+    assert both["ota_e1"] < found["ota_e1"]
+
+
+def test_slow_noise_reaches_the_output_directly(gains):
+    found = noise.terms(CAPACITANCE, {}, {"e5": 10e-6}, 300, gains)
+    assert found["ota_e5"] == pytest.approx(10e-6)
