@@ -33,19 +33,39 @@ SWEEP = (1e3, 1e9)
 
 GROUPS = {"e1": ".xe1.xamp.", "e2": ".xcore.xe2.", "e3": ".xcore.xe3.", "e4": ".xcore.xe4.", "e5": ".xcore.xe5."}
 
-# switch state of each sampling instant, with CI4 split into CI4_1 to CI4_4 (2.3956 units each);
-# each probe is the plate difference that a capacitor keeps, read on its own plates behind its switches
+# switch state of each sampling instant, with CI4 split into CI4_1 to CI4_4 (2.3956 units each).
+# Each probe is the difference that a capacitor keeps, read on its own plates behind its switches.
+# C1's state is the charge left on E1's summing node, which is what the opening plates did not
+# take away, so it is read on their plates (weighted by their capacitance in units of C1) rather
+# than across C1, where noise faster than the switches only moves charge within the node.
 CORE, SLICE = "xbiquad.xcore.", "xbiquad.xe1."
+
+
+def state(section):
+    return (f"{{ci4}}*{SLICE}ci4_top - {{ci4}}*e4_out - {{cd1_{section}}}*{SLICE}bottom{section}"
+            f" + {{cd1_{section}}}*{SLICE}top{section}")
+
+
 EVENTS = {
     "t_azero": {"on": {"c1_rst", "cin_sum", "cin_vcm", "c3a", "ci4_sum"}, "ci4": 4,
                 "probes": (("reference", f"{SLICE}ci4_top - e4_out"), ("output", f"{CORE}c3a_bottom - {CORE}c3a_top"))},
-    "t_input": {"on": {"cin_sum", "cin_vin"}, "ci4": 1, "probes": (("input", "e1_out - e1_sum"),)},
+    "t_input": {"on": {"cin_sum", "cin_vin"}, "ci4": 1,
+                "probes": (("input", f"{{cin}}*{SLICE}cin_top - {{cin}}*{SLICE}cin_bottom"),)},
     **{f"t{i}": {"on": {f"s{i}", "ci4_sum"} | ({"c3a", "hold"} if i == 4 else set()), "ci4": 1,
-                 "probes": ((("c1", i), "e1_out - e1_sum"), (("cd1", i), f"{SLICE}bottom{i} - {SLICE}top{i}"),
-                 (("cd2", i), f"{CORE}e2_bottom{i} - {CORE}e2_top{i}"), (("cd4", i), f"{CORE}e4_bottom{i} - {CORE}e4_top{i}"))
-                 + ((("output", f"{CORE}held + e1_out - e1_sum"),) if i == 4 else ())}
+                 "probes": ((("c1", i), state(i)), (("cd1", i), f"{SLICE}bottom{i} - {SLICE}top{i}"),
+                            (("cd2", i), f"{CORE}e2_bottom{i} - {CORE}e2_top{i}"),
+                            (("cd4", i), f"{CORE}e4_bottom{i} - {CORE}e4_top{i}"))
+                 + ((("output", f"{CORE}held + {state(i)}"),) if i == 4 else ())}
        for i in range(1, 5)},
 }
+
+
+def ratios(capacitance):
+    """Capacitors on E1's summing node in units of C1, at this corner."""
+    unit = capacitance["c_cu_b"]
+    found = {"cin": 1.0, "ci4": capacitance["c_ci_b"] / unit}
+    found.update({f"cd1_{i}": capacitance[f"c_cd1_b{i}"] / unit for i in range(1, 5)})
+    return found
 
 CAPACITORS = """\
 * capacitances at this corner, from the current of a 1 V ac drive
@@ -103,7 +123,7 @@ def probe_pairs(count):
     return [(a, None) for a in range(count)] + [(a, b) for a in range(count) for b in range(a + 1, count)]
 
 
-def event_deck(header, netlist, event):
+def event_deck(header, netlist, event, weights):
     spec = EVENTS[event]
     lines = [f"noise estimate: {event}", f'.include "{header}"', *phases.includes(netlist),
              "vsupply vdd 0 {vdd}", "vvcm vcm_source 0 {vcm}", "rvcm vcm_source vcm 1k",
@@ -115,7 +135,7 @@ def event_deck(header, netlist, event):
     # 1 GH from each output to its summing node sets the operating point and is open above a few hertz
     lines += [f"ldc_{name} {name}_out {name}_sum 1e9" for name in ("e1", "e2", "e3", "e4")]
     lines += [".options rshunt=1e12"]
-    lines += [f"bprobe{k} probe{k} 0 v = {expression_of(node)}" for k, (_, node) in enumerate(spec["probes"])]
+    lines += [f"bprobe{k} probe{k} 0 v = {expression_of(node.format(**weights))}" for k, (_, node) in enumerate(spec["probes"])]
     lines.append(".control")
     for index, (a, b) in enumerate(probe_pairs(len(spec["probes"]))):
         output = f"v(probe{a})" if b is None else f"v(probe{a},probe{b})"
@@ -125,14 +145,15 @@ def event_deck(header, netlist, event):
 
 
 def expression_of(text):
-    terms = text.replace("-", "+ -").split("+")
+    """A B-source expression from terms such as "a.b", "- c" or "+ 2.5*d"."""
     parts = []
-    for term in terms:
+    for term in text.replace("-", "+ -").split("+"):
         term = term.strip()
         if not term:
             continue
         sign = "-" if term.startswith("-") else "+"
-        parts.append(f"{sign} v({term.lstrip('-').strip()})")
+        weight, _, node = term.lstrip("-").strip().rpartition("*")
+        parts.append(f"{sign} {float(weight):.6g}*v({node})" if weight else f"{sign} v({node})")
     return " ".join(parts).lstrip("+ ")
 
 
@@ -270,10 +291,10 @@ def terms(capacitance, sampled, slow, kelvin, gains=None, b=mapping.B_SECTIONS, 
     return {term: math.sqrt(max(value, 0.0)) for term, value in power.items()}
 
 
-def sampled_noise(header, netlist):
+def sampled_noise(header, netlist, weights):
     found = {}
     for event, spec in EVENTS.items():
-        bench.ngspice(f"{event}.cir", event_deck(header, netlist, event))
+        bench.ngspice(f"{event}.cir", event_deck(header, netlist, event, weights))
         count = len(spec["probes"])
         variances = []
         for index in range(len(probe_pairs(count))):
@@ -291,7 +312,7 @@ def main():
     capacitance = read_printed("capacitors.log", CAPACITANCES)
     bench.ngspice("followers.cir", follower_deck(header, netlist))
     slow = {name: in_band(f"follower_{name}.txt") for name in FOLLOWERS}
-    sampled = sampled_noise(header, netlist)
+    sampled = sampled_noise(header, netlist, ratios(capacitance))
     found = terms(capacitance, sampled, slow, kelvin)
     total, shares = measure.rms_sum(found)
 

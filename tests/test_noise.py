@@ -79,6 +79,16 @@ def test_covariance_from_variances_of_sums_and_differences():
 def test_probe_expression():
     assert noise.expression_of("a.b - c") == "v(a.b) - v(c)"
     assert noise.expression_of("held + e1_out - e1_sum") == "v(held) + v(e1_out) - v(e1_sum)"
+    assert noise.expression_of("2.5*a - 0.5*b + c") == "2.5*v(a) - 0.5*v(b) + v(c)"
+
+
+def test_weights_of_the_summing_node():
+    capacitance = dict(CAPACITANCE, c_ci_b=1.5e-12, c_cd1_b3=3e-12)
+    weights = noise.ratios(capacitance)
+    assert weights["ci4"] == pytest.approx(2.0) and weights["cd1_3"] == pytest.approx(4.0) and weights["cin"] == 1.0
+    probe = dict(noise.EVENTS["t3"]["probes"])[("c1", 3)].format(**weights)
+    assert noise.expression_of(probe) == ("2*v(xbiquad.xe1.ci4_top) - 2*v(e4_out) - 4*v(xbiquad.xe1.bottom3)"
+                                          " + 4*v(xbiquad.xe1.top3)")
 
 
 def raw_file(path, names, rows):
