@@ -1,11 +1,6 @@
-"""In-band output noise, 10 Hz to 500 Hz, as an estimate.
-
-ngspice has no periodic noise analysis, so each sampled error is taken apart. At every instant
-where a switch freezes a plate difference, the biquad is held in the switch state of that moment
-and .noise gives the variance and covariance of the frozen differences, device by device, so
-that each OTA's share is known. kT/C of every switched capacitor comes from the capacitance that
-the netlist gives at this corner. Each term reaches the output through the frame recursion of
-the noise model, with the samples that several sections share kept as one source.
+"""In-band output noise, 10 Hz to 500 Hz, as an estimate: ngspice has no periodic noise analysis,
+so the charge that each switching instant freezes is taken from .noise of the switch state of
+that instant and carried through the frame recursion of the noise model.
 """
 
 import math
@@ -19,7 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
-import mapping  # noqa: E402
 import measure  # noqa: E402
 import noise_model  # noqa: E402
 import phases  # noqa: E402
@@ -34,10 +28,9 @@ SWEEP = (1e3, 1e9)
 GROUPS = {"e1": ".xe1.xamp.", "e2": ".xcore.xe2.", "e3": ".xcore.xe3.", "e4": ".xcore.xe4.", "e5": ".xcore.xe5."}
 
 # switch state of each sampling instant, with CI4 split into CI4_1 to CI4_4 (2.3956 units each).
-# Each probe is the difference that a capacitor keeps, read on its own plates behind its switches.
-# C1's state is the charge left on E1's summing node, which is what the opening plates did not
-# take away, so it is read on their plates (weighted by their capacitance in units of C1) rather
-# than across C1, where noise faster than the switches only moves charge within the node.
+# every probe is read on the capacitor's own plates, behind its switches. C1's state is read on the
+# plates that leave E1's summing node, weighted in units of C1, and never across C1 itself: noise
+# faster than the switches only moves charge within the node.
 CORE, SLICE = "xbiquad.xcore.", "xbiquad.xe1."
 
 
@@ -66,6 +59,7 @@ def ratios(capacitance):
     found = {"cin": 1.0, "ci4": capacitance["c_ci_b"] / unit}
     found.update({f"cd1_{i}": capacitance[f"c_cd1_b{i}"] / unit for i in range(1, 5)})
     return found
+
 
 CAPACITORS = """\
 * capacitances at this corner, from the current of a 1 V ac drive
@@ -130,8 +124,13 @@ def event_deck(header, netlist, event, weights):
              "vin_source in_source 0 dc {vcm} ac 1", "rin in_source vin 10k",
              *phases.static_controls(spec["on"]), phases.biquad_instance(out="e1_out", amp_out="e1_out"),
              "xload vout 0 cap_cmim w=57.6u l=57.6u"]
-    # CI4_2 to CI4_4 in parallel with the drawn CI4 while they are auto-zeroed
-    lines += [f"xci4_{k} e1_sum e4_out cap_ci4" for k in range(2, spec["ci4"] + 1)]
+    unknown = set(spec["on"]) - set(phases.CONTROLS)
+    if unknown:
+        raise measure.MeasureError(f"{event}: no control {', '.join(sorted(unknown))} in the biquad")
+    # the CI4_i that the slice does not draw yet, in parallel with its CI4 while they are auto-zeroed
+    drawn = sum(1 for line in (ROOT / "spice/e1_slice.spice").read_text().splitlines()
+                if line.split() and line.split()[-1] == "cap_ci4")
+    lines += [f"xci4_{k} e1_sum e4_out cap_ci4" for k in range(drawn + 1, spec["ci4"] + 1)]
     # 1 GH from each output to its summing node sets the operating point and is open above a few hertz
     lines += [f"ldc_{name} {name}_out {name}_sum 1e9" for name in ("e1", "e2", "e3", "e4")]
     lines += [".options rshunt=1e12"]
@@ -258,7 +257,7 @@ def in_band(path):
     return math.sqrt(float(np.trapezoid(density[band] ** 2, frequency[band])))
 
 
-def terms(capacitance, sampled, slow, kelvin, gains=None, b=mapping.B_SECTIONS, c=mapping.C_SHARED):
+def terms(capacitance, sampled, slow, kelvin, gains=None):
     """{term: output V rms in band}. sampled maps each event to {group: covariance of its probes}."""
     gains = gains or noise_model.Gains()
     kt = BOLTZMANN * kelvin

@@ -158,7 +158,7 @@ temperature, so its outputs run from 0.78 uA (ss_cold) to 1.34 uA (ff_hot). E1 t
 41 uA at ff_hot, and its GBW falls to 4.1 MHz at ss_cold, 32% under 6 MHz, which is more than the
 25% that the settling budget allowed. ``e1_settle`` still reads 3.45 us at ss_cold.
 
-These are the first cut's currents. The noise redesign raised the OTAs and the bias to 108.0 uA
+These are the first cut's currents. The noise redesign raised the OTAs and the bias to 111.6 uA
 at tt (section OTA redesign for noise).
 
 Bias start-up keeps a small current
@@ -188,116 +188,151 @@ Noise estimate
 --------------
 
 ngspice has no periodic noise analysis, so the ``noise`` bench builds the in-band noise from the
-instants at which a switch freezes a plate difference. At each instant the biquad is held in the
-switch state of that moment, with static controls as the loop bench sets them and the split CI4
-of the offset scheme (CI4_1 to CI4_4, auto-zeroed together on E1's summing node in ticks 1 to 3
-of T). Each probe is the voltage across the capacitor's own plates, behind its switches, so that
-the switches' bandwidth is kept. The instants and their probes are these:
+instants at which a switch freezes a charge. At each instant the biquad is held in the switch
+state of that moment, with static controls as the loop bench sets them and the split CI4 of the
+offset scheme (CI4_1 to CI4_4, auto-zeroed together on E1's summing node in ticks 1 to 3 of T).
+Every probe is read on the capacitor's own plates, behind its switches, so that the switches'
+bandwidth is kept. The instants and their probes are these:
 
 ==========================  ====================================  =========================================
-instant                     switch state                          plate differences read
+instant                     switch state                          frozen quantities
 ==========================  ====================================  =========================================
 end of tick 3 of T          C1 shorted, four CI4_i on E1's        CI4's reference (shared by the four
                             summing node, C3a on E1's output      sections), C3a (E3's zero)
-end of T                    CIN on vin, CI4_i floating            C1 (the input sample)
-end of Ti                   CD1_i, CD2_i, CD4_i and CI4_i         C1, CD1_i, CD2_i, CD4_i; in T4 also the
-                            connected                             held output
+end of T                    CIN on vin, CI4_i floating            C1's state (the input sample)
+end of Ti                   CD1_i, CD2_i, CD4_i and CI4_i         C1's state, CD1_i, CD2_i, CD4_i; in T4
+                            connected                             also the held output
 ==========================  ====================================  =========================================
 
-.noise runs once for each probe and once for the difference of every pair of probes, and the
-device contributions are summed for each OTA and integrated from 1 kHz to 1 GHz. That gives each
-OTA's covariance of the frozen differences at each instant. Below 1 kHz an OTA's noise is an
-offset that the auto-zero and the differences remove. In the T1 runs at tt and ss_cold that were
-inspected, less than 5% of any OTA's term lies below 16 kHz.
+C1's state is the charge that stays on E1's summing node when the plates open. The node holds
+only capacitors and a gate, so that charge is the node's total less what the opening plates take
+away, and the bench reads it on those plates, weighted by their capacitance in units of C1. The
+voltage across C1 itself is the wrong quantity, because noise faster than the switches only moves
+charge between C1 and the node's parasitics. Read across C1, E1's term at the end of T was twice
+as large.
 
-Each covariance goes through the frame recursion (the noise model), in which C1 carries
-the state, CD1_i and CD2_i return their sample in the next frame, CD4_i's sample is
-first-differenced by E4 in the next frame, and the CI4 reference of T is one source that enters
-all four sections. E4's reset in T is the level that all four CI4_i are auto-zeroed against, so
-its kT/C is also one shared source, while E4's reset in each Ti is a new sample. E1's offset and
-its 1/f noise cancel in the reference and in every difference. kT/C of every switched capacitor
-comes from the netlist's capacitance at the corner. E3 and E5 add their in-band input noise
-directly, because their offsets reach the output.
+.noise runs once for each probe and once for the difference of every pair of probes. The device
+contributions are summed for each OTA and integrated from 1 kHz to 1 GHz, which gives each OTA's
+covariance of the frozen quantities at each instant. Below 1 kHz an OTA's noise is an offset that
+the auto-zero and the differences remove. In the T1 runs at tt and ss_cold that were inspected,
+less than 5% of any OTA's term lies below 16 kHz.
+
+Each covariance goes through the frame recursion of the noise model. C1 carries the state, CD1_i
+and CD2_i return their sample in the next frame, CD4_i's sample is first-differenced by E4 in the
+next frame, and the CI4 reference of T is one source that enters all four sections. E4's reset
+in T is the level that all four CI4_i are auto-zeroed against, so its kT/C is one shared source as
+well, while E4's reset in each Ti is a new sample. E1's offset and its 1/f noise cancel in the
+reference and in every difference. kT/C of every switched capacitor comes from the netlist's
+capacitance at the corner. E3 and E5 add their in-band input noise directly, because their
+offsets reach the output.
 
 The model reproduces the in-band gains of the CI4 reference: 1.71 for one sample shared by the
-four sections against 0.99 for four separate samples. It also gives a constant reference error a
-gain of 4 CI4 = 9.58 at the output, which is why the shared sample matters.
+four sections against 0.99 for four separate samples. A constant reference error reaches the
+output 4 CI4 = 9.58 times, which is why the shared sample matters.
 
-The bench puts out-of-band device noise at the moment of sampling into the estimate. With the
-probes first read on the outer nodes (E2's output against E4's summing node, for example), the
-tens of megahertz of noise that the 4 um switch and CD4_1 filter out were counted, and the
-estimate at ss_cold rose to 713 uV. Reading each capacitor on its own plates brought it to
-386 uV.
+With the first-cut OTAs the estimate reads 440 uV at tt, 381 uV at ss_cold and 507 uV at ff_hot
+(``noise``, schematic). The older bench, with each OTA as a follower into 1 pF, read 464 uV,
+425 uV and 543 uV, with a different split. E4 now leads (291 uV at tt), then E1 (215 uV) and E2
+(186 uV). E4's output noise reaches C1 through CI4 in every phase, and the noise of E4's summing
+node and of E2's output is frozen on CD4_1, whose error reaches the output 3.75 times in rms.
+kT/C comes to 151 uV at tt and 170 uV at ff_hot, of which 70 uV at tt is the shared E4 reset
+of T.
 
-With the first-cut OTAs the rebuilt estimate reads 445 uV at tt, 386 uV at ss_cold and 515 uV at
-ff_hot (``noise``, schematic). The older bench, with each OTA as a follower into 1 pF, read
-464 uV, 425 uV and 543 uV. The new figures are distributed differently: E4 leads (293 uV at tt),
-then E1 (224 uV) and E2 (188 uV). E4's output noise reaches C1 through CI4 in every phase, and
-the noise of E4's summing node and of E2's output is frozen on CD4_1, whose error reaches the
-output 3.7 times in rms. kT/C comes to 151 uV at tt and 170 uV at ff_hot, of which 70 uV at tt
-is the shared E4 reset of T.
-
-Note that ngspice's integrated per-device totals (the noise2 plot) are wrong for the kit's OSDI
-devices: they add to several times the total. The bench integrates the per-device spectra itself.
+Two failures of the bench itself were met. With the probes first read on the outer nodes (E2's
+output against E4's summing node, for example), tens of megahertz of noise that the 4 um switch
+and CD4_1 filter out were counted, and the estimate at ss_cold rose to 713 uV. ngspice's
+integrated per-device totals (the noise2 plot) are wrong for the kit's OSDI devices and add up to
+several times the total, so the bench integrates the per-device spectra itself.
 
 Hand check of one sampled term
 ------------------------------
 
-E1 at the end of T (the input sample, C1's plates) is checked against kT (1 + n) / (beta Cc)
-with the sizes that were chosen. The operating point at tt gives gm1 = 290 uS at 11.0 uA
-(gm/Id 26.3, slope factor n_s = 1.47) and gm3 = 222 uS for the loads, so n = gm3 / gm1 = 0.77.
-Cc is 7.5 pF. The summing node holds C1 and CIN (0.75 pF each) and about 0.28 pF of parasitics,
-mostly half the 0.39 pF gate-source capacitance of the input device, so beta = 0.42. C1 holds
-O1 - S1 = (1 - beta) O1.
+E1 at the end of T (the input sample) is checked against kT (1 + n) / (beta Cc) with the chosen
+sizes at tt. The operating point gives gm1 = 232 uS at 8.83 uA and gm3 = 178 uS for the loads,
+so n = gm3 / gm1 = 0.77, and Cc is 6.0 pF. An ac run of the same switch state with the drive on
+vcm gives beta = v(e1_sum) / v(e1_out) = 0.376. This is below 0.5 because the summing node
+carries about 0.49 pF of parasitics besides C1 and CIN, mostly the input device's gate. The state
+follows the summing node, v = (CIN / C1) v(e1_sum) = beta v(e1_out), so its variance is beta^2
+times that of E1's output:
 
-* kT (1 + n) / (beta Cc) = 4.14e-21 x 1.77 / (0.42 x 7.5e-12) = 2.32e-9 V2, 48.2 uV at E1's
-  output, and 27.9 uV across C1 after the factor 1 - beta = 0.58.
-* For the pair alone (n = 0) and with the weak-inversion slope factor, the same working gives
-  25.5 uV. The bench's thermal noise of the pair on C1 is 27.1 uV (``noise``, tt, schematic).
+* kT (1 + n) / (beta Cc) = 4.14e-21 x 1.77 / (0.376 x 6.0e-12) = 3.24e-9 V2, 56.9 uV at E1's
+  output, and 21.4 uV in C1's state after the factor beta.
+* The bench's thermal noise of the pair and the loads in the state is 23.6 uV (``noise``, tt,
+  schematic, scratch decomposition of the same run).
 
-The two agree within 6%. The bench's whole E1 term at that instant is 74.7 uV, and the rest is
-what the one-pole formula leaves out: the loads in weak inversion carry the same shot noise as
-the pair and some more (the model gives n = 1.60 rather than 0.77; pair and loads together
-43.7 uV), flicker noise of the 1 um loads (20.1 uV), the second stage and Rz (42.0 uV), and the
-tail and bias diode (22.8 uV). The output-stage term is large at this instant because E1's output
-carries only C1 in series with CIN.
+The two agree within 10%. The bench's whole E1 term at that instant is 35.0 uV. The rest is
+what the one-pole formula leaves out: flicker noise of the first stage, mostly the 1 um loads
+(11.2 uV), the second stage and Rz (17.1 uV), and the tail and bias diode (6.9 uV).
 
 OTA redesign for noise
 ----------------------
 
 Each OTA's sampled noise goes roughly as 1/Cc at a fixed GBW, so the pair current and Cc were
-scaled together. E3's and E4's pairs were moved into weak inversion (gm/Id 26), which lowers
-their input noise at the same current, and their Cc was raised to keep the GBW. The load devices
-could not be moved into strong inversion. At ss_cold the cascode's gate sits on the load diode,
-and the pair keeps only about 0.1 V of Vds with the loads in weak inversion, so a larger load
-Vgs would push the pair out of saturation. Three design points were simulated
-(``noise``, ``ota_open``, ``amps`` and ``startup``, schematic):
+scaled together, E3's pair was moved into weak inversion, and E4's compensation was raised most.
+The load devices could not be moved into strong inversion. At ss_cold the cascode's gate sits on
+the load diode, and the pair keeps only about 0.1 V of Vds with the loads in weak inversion, so a
+larger load Vgs would push the pair out of saturation. In weak inversion the loads carry the same
+shot noise as the pair, whatever their gm. Five design points were simulated (``noise``,
+``ota_open``, ``amps`` and ``startup`` at every corner, schematic):
 
-=====  ===============================================  ===========  =========  =========  =========
-point  tail current and Cc (E1, E2, E3, E4)              current, tt  noise, tt  ss_cold    ff_hot
-=====  ===============================================  ===========  =========  =========  =========
-first  4 uA 1.5 pF, 2 uA 1.5 pF, 1 uA 1.5 pF, 1 uA 2 pF  70.2 uA      445 uV     386 uV     515 uV
-B      8 uA 3 pF, 6 uA 4.5 pF, 1 uA 1.8 pF, 4 uA 13 pF   82.5 uA      284 uV     244 uV     331 uV
-C      20 uA 7.5 pF, 12 uA 9 pF, 2 uA 3.6 pF, 8 uA 26 pF  108.0 uA     236 uV     203 uV     279 uV
-=====  ===============================================  ===========  =========  =========  =========
+=====  ==============  ==============  ==============  ========================
+point  E1              E2              E3              E4
+=====  ==============  ==============  ==============  ========================
+first  4 uA, 1.5 pF    2 uA, 1.5 pF    1 uA, 1.5 pF    1 uA, 2 pF
+B      8 uA, 3 pF      6 uA, 4.5 pF    1 uA, 1.8 pF    4 uA, 13 pF
+C      20 uA, 7.5 pF   12 uA, 9 pF     2 uA, 3.6 pF    8 uA, 26 pF
+C2     as C            as C            as C            13 uA, 26 pF
+D      16 uA, 6 pF     12 uA, 9 pF     2 uA, 3.6 pF    9 uA, 18 pF, sink 11 uA
+=====  ==============  ==============  ==============  ========================
+
+Each entry gives the tail current and Cc. The results:
+
+=====  ===========  =========  =========  =========  ==================  ==================
+point  current, tt  noise, tt  ss_cold    ff_hot     e1_settle, tt       e1_settle, ss_cold
+=====  ===========  =========  =========  =========  ==================  ==================
+first  70.2 uA      440 uV     381 uV     507 uV     3.19 us             3.45 us
+B      82.5 uA      278 uV     240 uV     324 uV     not run             not run
+C      108.0 uA     231 uV     199 uV     272 uV     5.65 us             not run
+C2     112.8 uA     234 uV     202 uV     276 uV     5.49 us             7.71 us
+D      111.6 uA     248 uV     212 uV     283 uV     3.18 us             3.17 us
+=====  ===========  =========  =========  =========  ==================  ==================
 
 The current is the sum of the five OTAs (``ota_open``, tt) and the bias cell (``startup``, tt).
-Point C is the design. Its OTA currents at tt are E1 47.6 uA, E2 32.8 uA, E3 5.7 uA, E4 13.5 uA
-and E5 2.7 uA, with 5.6 uA in the bias, 108.0 uA in all against the 115 uA budget. Every GBW is
-held (E1 5.7 MHz, E2 3.2 MHz, E3 1.3 MHz, E4 0.67 MHz at tt).
+Points C and C2 broke E1's settling. In C, E4's output ramped for 2.7 us in every phase of
+``e1_settle``: a 300 mV step at E1 swings E4 by up to 1 V, and E4's second stage, whose 3.6 uA
+sink was left at the first cut's value, slewed its 26 pF Cc at 0.14 V/us. Raising only E4's tail
+(C2) did not help. Point D sets E4's Cc to 18 pF, its tail to 9 uA (0.5 V/us into Cc, as in the
+first cut) and its sink to 11 uA, and moves 4 uA from E1's tail to pay for it.
 
-Point C misses the specification's 200 uV at tt and ff_hot. At ff_hot the terms are E1 137 uV,
-E4 121 uV, E2 113 uV, E3 46 uV and E5 19 uV, and kT/C 170 uV. kT/C alone leaves only 105 uV
-for the OTAs at ff_hot, against 221 uV now, a factor of 4.4 in power. At a fixed GBW that needs
-4.4 times the pair currents of point C, about 150 uA more. Larger units of the E4 group would
-lower the largest kT/C terms (CD4, the shared E4 reset and E4's resets), but twice the E4 unit
-doubles CD4_1, the 16.7 pF that E2 drives, and E2's second stage with it. Extra compensation
-switched in for the last tick lowers only the noise whose loop settles within that tick: E1's
-(its loop time constant is about 50 ns) and E2's (about 0.15 us, from its 1.07 MHz crossover in
-T1). E4 leads the OTA terms through its output and its summing node, and E4's loop crosses over
-at 0.087 MHz in T1 (``amps``, tt), a time constant of 1.8 us, longer than a tick. The switched compensation was therefore not
-built. The remaining levers in the OTAs themselves are longer loads to cut their flicker noise and a smaller Rz, as the hand check
-above shows.
+Point D is the design. Its currents at tt are E1 43.2 uA, E2 32.8 uA, E3 5.7 uA, E4 21.5 uA and
+E5 2.7 uA (``ota_open``), with 5.6 uA in the bias (``startup``), 111.6 uA in all against the
+115 uA budget. Every GBW is held (E1 5.7 MHz, E2 3.2 MHz, E3 1.3 MHz, E4 0.64 MHz at tt). Its
+noise terms and shares of the power are these (``noise``, schematic):
+
+=========================  =========  =========  =========
+term                       tt         ss_cold    ff_hot
+=========================  =========  =========  =========
+E1                         122 (24%)  103 (24%)  141 (25%)
+E4                         123 (25%)  100 (23%)  138 (24%)
+E2                         82 (11%)   65 (9%)    98 (12%)
+E3                         40 (3%)    29 (2%)    46 (3%)
+E5                         18 (1%)    18 (1%)    19 (0%)
+kT/C, all capacitors       151 (37%)  138 (42%)  170 (36%)
+total                      248 uV     212 uV     283 uV
+=========================  =========  =========  =========
+
+Point D misses the specification's 200 uV at every corner, and the 150 uV goal by more. kT/C
+alone leaves 105 uV for the OTAs at ff_hot, against 226 uV now, a factor of 4.7 in power. At a
+fixed GBW and slew rate that needs about 4.7 times the tail and sink currents of E1, E2 and E4
+(90 uA at tt), roughly 330 uA more. Larger units of the E4 group would lower the largest kT/C terms (CD4, the
+shared E4 reset and E4's resets), but twice the E4 unit doubles CD4_1, the 16.7 pF that E2
+drives, and E2's second stage with it. Extra compensation switched in for the last tick lowers
+only the noise whose loop settles within that tick: E1's (its loop time constant is about 50 ns)
+and E2's (about 0.15 us, from its 1.07 MHz crossover in T1). E4 leads through its output and its
+summing node, and E4's loop crosses over at 0.08 MHz in T1 (``amps``, tt), a time constant of
+about 2 us, longer than a tick. The switched compensation was therefore not built. The levers
+left in the OTAs themselves are longer loads against their flicker noise and a smaller Rz, as the
+hand check shows.
 
 The chosen sizes keep every stability and gain row (schematic):
 
@@ -305,10 +340,9 @@ The chosen sizes keep every stability and gain row (schematic):
 figure                      tt        ss_cold   ff_hot    bench
 ==========================  ========  ========  ========  ======================
 least DC gain (E5)          68.6 dB   68.3 dB   68.6 dB   ``ota_open``
-E1 DC gain                  74.8 dB   75.4 dB   72.9 dB   ``ota_open``
+least DC gain of E1 to E4   74.8 dB   75.4 dB   72.9 dB   ``ota_open``
 least phase margin          77.0 deg  81.8 deg  69.3 deg  ``amps`` (E5 follower)
 bias start-up               1.67 us   1.67 us   1.47 us   ``startup``
-E1 loop, least margin       70.1 deg  not run   not run   ``e1_loop`` (T1)
+E1 loop, least margin       73.3 deg  not run   not run   ``e1_loop`` (T1)
+E1 settling, worst phase    3.18 us   3.17 us   not run   ``e1_settle`` (T4)
 ==========================  ========  ========  ========  ======================
-
-E4's slew rate falls from 0.5 V/us to 0.31 V/us (8 uA into 26 pF).

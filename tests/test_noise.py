@@ -174,3 +174,17 @@ def test_sampled_terms_through_their_points(gains):
 def test_slow_noise_reaches_the_output_directly(gains):
     found = noise.terms(CAPACITANCE, {}, {"e5": 10e-6}, 300, gains)
     assert found["ota_e5"] == pytest.approx(10e-6)
+
+
+def test_event_with_an_unknown_control_fails(monkeypatch):
+    monkeypatch.setitem(noise.EVENTS, "t_azero", dict(noise.EVENTS["t_azero"], on={"c1_rst", "ci4_sum9"}))
+    with pytest.raises(measure.MeasureError, match="ci4_sum9"):
+        noise.event_deck("header.spice", "cells.spice", "t_azero", noise.ratios(CAPACITANCE))
+
+
+def test_auto_zero_state_holds_four_ci4():
+    deck = noise.event_deck("header.spice", "cells.spice", "t_azero", noise.ratios(CAPACITANCE))
+    extra = [line for line in deck.splitlines() if line.startswith("xci4_")]
+    drawn = sum(1 for line in (noise.ROOT / "spice/e1_slice.spice").read_text().splitlines()
+                if line.split() and line.split()[-1] == "cap_ci4")
+    assert drawn + len(extra) == 4
