@@ -287,6 +287,10 @@ def terms(capacitance, sampled, slow, kelvin, gains=None):
             power[term] = power.get(term, 0.0) + gains.power(covariance, where)
     for group, value in slow.items():
         power[f"ota_{group}"] = power.get(f"ota_{group}", 0.0) + value**2
+    # a covariance that is not positive shows as negative power: a broken run, never a quiet term
+    broken = [term for term, value in power.items() if value < -1e-18]
+    if broken:
+        raise measure.MeasureError(f"negative noise power in {', '.join(broken)}")
     return {term: math.sqrt(max(value, 0.0)) for term, value in power.items()}
 
 

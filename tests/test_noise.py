@@ -188,3 +188,9 @@ def test_auto_zero_state_holds_four_ci4():
     drawn = sum(1 for line in (noise.ROOT / "spice/e1_slice.spice").read_text().splitlines()
                 if line.split() and line.split()[-1] == "cap_ci4")
     assert drawn + len(extra) == 4
+
+
+def test_covariance_that_is_not_positive_fails(gains):
+    broken = {"t1": {"e2": np.diag([-1e-10, 0.0, 0.0, 0.0])}}
+    with pytest.raises(measure.MeasureError, match="ota_e2"):
+        noise.terms(CAPACITANCE, broken, {}, 300, gains)
