@@ -22,13 +22,13 @@ C {lab_pin.sym} 280 500 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 530 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 500 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {tail, 12 units: 12 ua, scaled with cc for noise} 280 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1 l=2u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1 l=1u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l9 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 580 200 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 230 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 200 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {pair in weak inversion (gm/id 26), 6 ua a side} 580 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M2 l=2u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair in weak inversion (gm/id 26), 6 ua a side; l 1u for less gate area} 580 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M2 l=1u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l13 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1180 200 0 0 {name=l14 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1220 230 0 1 {name=l15 sig_type=std_logic lab=tail}
