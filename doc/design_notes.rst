@@ -158,7 +158,7 @@ temperature, so its outputs run from 0.78 uA (ss_cold) to 1.34 uA (ff_hot). E1 t
 41 uA at ff_hot, and its GBW falls to 4.1 MHz at ss_cold, 32% under 6 MHz, which is more than the
 25% that the settling budget allowed. ``e1_settle`` still reads 3.45 us at ss_cold.
 
-These are the first cut's currents. The noise redesign raised the OTAs and the bias to 111.6 uA
+These are the first cut's currents. The noise redesign raised the OTAs and the bias to 111.3 uA
 at tt (section OTA redesign for noise).
 
 Bias start-up keeps a small current
@@ -248,21 +248,22 @@ Hand check of one sampled term
 ------------------------------
 
 E1 at the end of T (the input sample) is checked against kT (1 + n) / (beta Cc) with the chosen
-sizes at tt. The operating point gives gm1 = 232 uS at 8.83 uA and gm3 = 178 uS for the loads,
-so n = gm3 / gm1 = 0.77, and Cc is 6.0 pF. An ac run of the same switch state with the drive on
-vcm gives beta = v(e1_sum) / v(e1_out) = 0.376. This is below 0.5 because the summing node
-carries about 0.49 pF of parasitics besides C1 and CIN, mostly the input device's gate. The state
+sizes at tt. The operating point gives gm1 = 228 uS at 8.75 uA and gm3 = 176 uS for the loads,
+so n = gm3 / gm1 = 0.78, and Cc is 6.0 pF. An ac run of the same switch state with the drive on
+vcm gives beta = v(e1_sum) / v(e1_out) = 0.410. This is below 0.5 because the summing node
+carries about 0.33 pF of parasitics besides C1 and CIN, from the switches and the input device's
+gate. The state
 follows the summing node, v = (CIN / C1) v(e1_sum) = beta v(e1_out), so its variance is beta^2
 times that of E1's output:
 
-* kT (1 + n) / (beta Cc) = 4.14e-21 x 1.77 / (0.376 x 6.0e-12) = 3.24e-9 V2, 56.9 uV at E1's
-  output, and 21.4 uV in C1's state after the factor beta.
-* The bench's thermal noise of the pair and the loads in the state is 23.6 uV (``noise``, tt,
-  schematic, scratch decomposition of the same run).
+* kT (1 + n) / (beta Cc) = 4.14e-21 x 1.78 / (0.410 x 6.0e-12) = 2.99e-9 V2, 54.7 uV at E1's
+  output, and 22.4 uV in C1's state after the factor beta.
+* The bench's thermal noise of the pair and the loads in the state is 25.2 uV (``noise``, tt,
+  schematic, split by device from the same run).
 
-The two agree within 10%. The bench's whole E1 term at that instant is 35.0 uV. The rest is
+The two agree within 12%. The bench's whole E1 term at that instant is 38.4 uV. The rest is
 what the one-pole formula leaves out: flicker noise of the first stage, mostly the 1 um loads
-(11.2 uV), the second stage and Rz (17.1 uV), and the tail and bias diode (6.9 uV).
+(13.6 uV), the second stage and Rz (19.9 uV), and the tail and bias diode (5.6 uV).
 
 OTA redesign for noise
 ----------------------
@@ -283,9 +284,11 @@ B      8 uA, 3 pF      6 uA, 4.5 pF    1 uA, 1.8 pF    4 uA, 13 pF
 C      20 uA, 7.5 pF   12 uA, 9 pF     2 uA, 3.6 pF    8 uA, 26 pF
 C2     as C            as C            as C            13 uA, 26 pF
 D      16 uA, 6 pF     12 uA, 9 pF     2 uA, 3.6 pF    9 uA, 18 pF, sink 11 uA
+E      as D            as D            as D            as D
 =====  ==============  ==============  ==============  ========================
 
-Each entry gives the tail current and Cc. The results:
+Each entry gives the tail current and Cc. Point E has the pairs of E1 and E2 at 1 um instead of
+2 um, with the same W/L. The results:
 
 =====  ===========  =========  =========  =========  ==================  ==================
 point  current, tt  noise, tt  ss_cold    ff_hot     e1_settle, tt       e1_settle, ss_cold
@@ -295,6 +298,7 @@ B      82.5 uA      278 uV     240 uV     324 uV     not run             not run
 C      108.0 uA     231 uV     199 uV     272 uV     5.65 us             not run
 C2     112.8 uA     234 uV     202 uV     276 uV     5.49 us             7.71 us
 D      111.6 uA     248 uV     212 uV     283 uV     3.18 us             3.17 us
+E      111.3 uA     247 uV     212 uV     282 uV     3.18 us             3.17 us
 =====  ===========  =========  =========  =========  ==================  ==================
 
 The current is the sum of the five OTAs (``ota_open``, tt) and the bias cell (``startup``, tt).
@@ -304,27 +308,34 @@ sink was left at the first cut's value, slewed its 26 pF Cc at 0.14 V/us. Raisin
 (C2) did not help. Point D sets E4's Cc to 18 pF, its tail to 9 uA (0.5 V/us into Cc, as in the
 first cut) and its sink to 11 uA, and moves 4 uA from E1's tail to pay for it.
 
-Point D is the design. Its currents at tt are E1 43.2 uA, E2 32.8 uA, E3 5.7 uA, E4 21.5 uA and
-E5 2.7 uA (``ota_open``), with 5.6 uA in the bias (``startup``), 111.6 uA in all against the
-115 uA budget. Every GBW is held (E1 5.7 MHz, E2 3.2 MHz, E3 1.3 MHz, E4 0.64 MHz at tt). Its
+Point D raised E1's gate current at tt from 1.8 pA to 7.2 pA (scratch operating point of E1 as a
+follower), because its pair of 80 um by 2 um has four times the first cut's gate area, and that
+current lands on E1's summing node, which the offset budget holds to a fraction of a femtocoulomb
+a frame. Point E gives E1 a pair of 40 um by 1 um and E2 one of 60 um by 1 um. The W/L and so
+gm1 are kept, the gate area of E1 is the first cut's, and E1's gate current is 2.4 pA. Its larger
+1/f noise is removed by the auto-zero of E1's summing node.
+
+Point E is the design. Its currents at tt are E1 43.1 uA, E2 32.7 uA, E3 5.7 uA, E4 21.5 uA and
+E5 2.7 uA (``ota_open``), with 5.6 uA in the bias (``startup``), 111.3 uA in all against the
+115 uA budget. Every GBW is held (E1 5.6 MHz, E2 3.1 MHz, E3 1.3 MHz, E4 0.64 MHz at tt). Its
 noise terms and shares of the power are these (``noise``, schematic):
 
 =========================  =========  =========  =========
 term                       tt         ss_cold    ff_hot
 =========================  =========  =========  =========
-E1                         122 (24%)  103 (24%)  141 (25%)
+E1                         123 (25%)  103 (24%)  141 (25%)
 E4                         123 (25%)  100 (23%)  138 (24%)
-E2                         82 (11%)   65 (9%)    98 (12%)
+E2                         79 (10%)   63 (9%)    94 (11%)
 E3                         40 (3%)    29 (2%)    46 (3%)
-E5                         18 (1%)    18 (1%)    19 (0%)
-kT/C, all capacitors       151 (37%)  138 (42%)  170 (36%)
-total                      248 uV     212 uV     283 uV
+E5                         18 (1%)    18 (1%)    19 (1%)
+kT/C, all capacitors       151 (37%)  138 (42%)  170 (37%)
+total                      247 uV     212 uV     282 uV
 =========================  =========  =========  =========
 
-Point D misses the specification's 200 uV at every corner, and the 150 uV goal by more. kT/C
-alone leaves 105 uV for the OTAs at ff_hot, against 226 uV now, a factor of 4.7 in power. At a
-fixed GBW and slew rate that needs about 4.7 times the tail and sink currents of E1, E2 and E4
-(90 uA at tt), roughly 330 uA more. Larger units of the E4 group would lower the largest kT/C terms (CD4, the
+Point E misses the specification's 200 uV at every corner, and the 150 uV goal by more. kT/C
+alone leaves 105 uV for the OTAs at ff_hot, against 224 uV now, a factor of 4.6 in power. At a
+fixed GBW and slew rate that needs about 4.6 times the tail and sink currents of E1, E2 and E4
+(90 uA at tt), roughly 320 uA more. Larger units of the E4 group would lower the largest kT/C terms (CD4, the
 shared E4 reset and E4's resets), but twice the E4 unit doubles CD4_1, the 16.7 pF that E2
 drives, and E2's second stage with it. Extra compensation switched in for the last tick lowers
 only the noise whose loop settles within that tick: E1's (its loop time constant is about 50 ns)
@@ -334,15 +345,17 @@ about 2 us, longer than a tick. The switched compensation was therefore not buil
 left in the OTAs themselves are longer loads against their flicker noise and a smaller Rz, as the
 hand check shows.
 
-The chosen sizes keep every stability and gain row (schematic):
+The chosen sizes keep every stability and gain row (schematic). The loop margins at ss_cold and
+ff_hot and the settling at ff_hot were run with point D, whose only difference is the length of
+the E1 and E2 pairs.
 
 ==========================  ========  ========  ========  ======================
 figure                      tt        ss_cold   ff_hot    bench
 ==========================  ========  ========  ========  ======================
 least DC gain (E5)          68.6 dB   68.3 dB   68.6 dB   ``ota_open``
-least DC gain of E1 to E4   74.8 dB   75.4 dB   72.9 dB   ``ota_open``
+least DC gain of E1 to E4   74.2 dB   75.6 dB   72.3 dB   ``ota_open``
 least phase margin          77.0 deg  81.8 deg  69.3 deg  ``amps`` (E5 follower)
 bias start-up               1.67 us   1.67 us   1.47 us   ``startup``
-E1 loop, least margin       73.3 deg  not run   not run   ``e1_loop`` (T1)
-E1 settling, worst phase    3.18 us   3.17 us   not run   ``e1_settle`` (T4)
+E1 loop, least margin       73.2 deg  77.6 deg  72.7 deg  ``e1_loop`` (T1; T4 at ff_hot)
+E1 settling, worst phase    3.18 us   3.17 us   3.18 us   ``e1_settle`` (T4)
 ==========================  ========  ========  ========  ======================

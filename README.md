@@ -36,11 +36,11 @@ above them). Nothing here comes from an extracted layout or from the real-number
 | step_negative (own row), -200 mV step | 2% of step | - | 1.14% | - | `step_negative`, transistors, schematic |
 | supply_current | 125 uA | 63.9 uA | 47.5 uA | 88.3 uA | `step`, frame average; leaves out the sequencer logic (d_cosim) |
 | offset (reported) | - | -0.59 mV | -0.74 mV | -2.87 mV | `step`, before the step |
-| e1_phase_margin | 55 deg | 73.3 deg | 75.2 deg | 65.8 deg | `e1_loop`, schematic (E1 slice not drawn yet); tt with the noise-redesigned OTAs, ss_cold and ff_hot with the first cut |
-| e1_settling | 6 us | 3.18 us | 3.17 us | 3.19 us | `e1_settle`, schematic (E1 slice not drawn yet); tt and ss_cold with the noise-redesigned OTAs, ff_hot with the first cut |
+| e1_phase_margin | 55 deg | 73.2 deg | 77.6 deg | 72.7 deg | `e1_loop`, schematic (E1 slice not drawn yet); ss_cold and ff_hot with the E1 and E2 pairs at 2 um |
+| e1_settling | 6 us | 3.18 us | 3.17 us | 3.18 us | `e1_settle`, schematic (E1 slice not drawn yet); ff_hot with the E1 and E2 pairs at 2 um |
 | amplifier_stability | 55 deg | 77.0 deg | 81.8 deg | 69.3 deg | `amps`, schematic |
 | bias_startup | 20 us | 1.67 us | 1.66 us | 1.47 us | `startup`, schematic |
-| noise (estimate) | 200 uV rms | 248 uV | 212 uV | 283 uV | `noise`, schematic: charges frozen at each switching instant, from .noise of that switch state, through the frame recursion, with the split CI4's auto-zero |
+| noise (estimate) | 200 uV rms | 247 uV | 212 uV | 282 uV | `noise`, schematic: charges frozen at each switching instant, from .noise of that switch state, through the frame recursion, with the split CI4's auto-zero |
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
 | sequencer bench, reset test, flow | | not built | | | open items |
 
@@ -48,8 +48,8 @@ The whole filter runs at every corner with the sequencer driving every switch th
 drivers. At tt the step error is exactly at the 2% limit, with no margin. Nearly all of it is an
 offset that builds up after reset: the charge and gate leakage of the summing-node switches. The
 same effect takes ff_hot to 3.46%. The noise estimate misses its limit at every corner, though the
-OTAs were redesigned for it. The step and supply rows, the loop rows at ss_cold and ff_hot and the
-settling row at ff_hot come from the first-cut OTAs, which drew 41 uA less at tt. The
+OTAs were redesigned for it. The step and supply rows come from the first-cut OTAs, which drew
+41 uA less at tt. The
 real-number model, the sequencer's own benches and flow, the drawn E1 slice, the datasheet and the
 planted faults are not built yet. Each of these is a row of `signoff/pending`, with its figure.
 
