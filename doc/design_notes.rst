@@ -208,8 +208,8 @@ C1's state is the charge that stays on E1's summing node when the plates open. T
 only capacitors and a gate, so that charge is the node's total less what the opening plates take
 away, and the bench reads it on those plates, weighted by their capacitance in units of C1. The
 voltage across C1 itself is the wrong quantity, because noise faster than the switches only moves
-charge between C1 and the node's parasitics. Read across C1, E1's term at the end of T was twice
-as large.
+charge between C1 and the node's parasitics. Read across C1, E1's sample at the end of T is
+63 uV instead of 38 uV (the ``noise`` deck of that instant at tt, chosen sizes).
 
 .noise runs once for each probe and once for the difference of every pair of probes. The device
 contributions are summed for each OTA and integrated from 1 kHz to 1 GHz, which gives each OTA's
