@@ -335,8 +335,9 @@ total                      247 uV     212 uV     282 uV
 The auto-zero of the four CI4_i at the end of tick 3 of T is the largest single item. At tt it
 brings 152 uV of the 247 uV (38% of the power): E4's output noise in the shared reference
 (106 uV), E1's (79 uV) and the shared kT/C of E4's reset in T (70 uV), all carried 1.71 times into
-the band (``noise``, tt, point E, split by instant from the same run). A reference that the four
-sections do not share, or one taken while E4 is still in reset, would remove most of it.
+the band (``noise``, tt, point E, split by instant from the same run). Four independent samples
+of the same size would reach the output only 0.99 times, which would bring the item to about
+88 uV.
 
 Point E misses the specification's 200 uV at every corner, and the 150 uV goal by more. kT/C
 alone leaves 105 uV for the OTAs at ff_hot, against 224 uV now, a factor of 4.6 in power. At a
