@@ -40,7 +40,7 @@ from the real-number model yet; `signoff/pending` lists every row that is not me
 | e1_settling | 6 us | 3.19 us | 3.45 us | 3.19 us | `e1_settle`, schematic, before the E1 slice was drawn |
 | amplifier_stability | 55 deg | 73.1 deg | 74.7 deg | 69.3 deg | `amps`, schematic |
 | bias_startup | 20 us | 1.67 us | 1.66 us | 1.47 us | `startup`, schematic |
-| noise (estimate) | 200 uV rms | 464 uV | 425 uV | 543 uV | `noise`, schematic: kT/C and OTA terms through the recursion's noise gains |
+| noise (estimate) | 200 uV rms | 247 uV | 212 uV | 282 uV | `noise`, schematic: charges frozen at each switching instant, from .noise of that switch state, through the frame recursion, with the split CI4's auto-zero |
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
 | sequencer bench, reset test, flow | | not built | | | open items |
 
