@@ -35,16 +35,16 @@ CORE, SLICE = "xbiquad.xcore.", "xbiquad.xe1."
 
 
 def state(section):
-    return (f"{{ci4}}*{SLICE}ci4_top - {{ci4}}*e4_out - {{cd1_{section}}}*{SLICE}bottom{section}"
+    return (f"{{ci4}}*{SLICE}ci4_top{section} - {{ci4}}*e4_out - {{cd1_{section}}}*{SLICE}bottom{section}"
             f" + {{cd1_{section}}}*{SLICE}top{section}")
 
 
 EVENTS = {
-    "t_azero": {"on": {"c1_rst", "cin_sum", "cin_vcm", "c3a", "ci4_sum"}, "ci4": 4,
-                "probes": (("reference", f"{SLICE}ci4_top - e4_out"), ("output", f"{CORE}c3a_bottom - {CORE}c3a_top"))},
-    "t_input": {"on": {"cin_sum", "cin_vin"}, "ci4": 1,
+    "t_azero": {"on": {"c1_rst", "cin_sum", "cin_vcm", "c3a", "ci4_1", "ci4_2", "ci4_3", "ci4_4"},
+                "probes": (("reference", f"{SLICE}ci4_top1 - e4_out"), ("output", f"{CORE}c3a_bottom - {CORE}c3a_top"))},
+    "t_input": {"on": {"cin_sum", "cin_vin"},
                 "probes": (("input", f"{{cin}}*{SLICE}cin_top - {{cin}}*{SLICE}cin_bottom"),)},
-    **{f"t{i}": {"on": {f"s{i}", "ci4_sum"} | ({"c3a", "hold"} if i == 4 else set()), "ci4": 1,
+    **{f"t{i}": {"on": {f"s{i}", f"ci4_{i}"} | ({"c3a", "hold"} if i == 4 else set()),
                  "probes": ((("c1", i), state(i)), (("cd1", i), f"{SLICE}bottom{i} - {SLICE}top{i}"),
                             (("cd2", i), f"{CORE}e2_bottom{i} - {CORE}e2_top{i}"),
                             (("cd4", i), f"{CORE}e4_bottom{i} - {CORE}e4_top{i}"))
@@ -127,10 +127,6 @@ def event_deck(header, netlist, event, weights):
     unknown = set(spec["on"]) - set(phases.CONTROLS)
     if unknown:
         raise measure.MeasureError(f"{event}: no control {', '.join(sorted(unknown))} in the biquad")
-    # the CI4_i that the slice does not draw yet, in parallel with its CI4 while they are auto-zeroed
-    drawn = sum(1 for line in (ROOT / "spice/e1_slice.spice").read_text().splitlines()
-                if line.split() and line.split()[-1] == "cap_ci4")
-    lines += [f"xci4_{k} e1_sum e4_out cap_ci4" for k in range(drawn + 1, spec["ci4"] + 1)]
     # 1 GH from each output to its summing node sets the operating point and is open above a few hertz
     lines += [f"ldc_{name} {name}_out {name}_sum 1e9" for name in ("e1", "e2", "e3", "e4")]
     lines += [".options rshunt=1e12"]

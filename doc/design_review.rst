@@ -93,3 +93,89 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - E5's pair and tail are sized for inputs down to vcm - 200 mV at ss_cold; a -200 mV step
        at ss_cold is held to the same 2% limit.
      - ``step_negative`` row of the project's configuration, ss_cold.
+   * - R1
+     - With reltol 1e-3 the ``sections`` bench at tt put the dc offset estimate at -2.16 mV, with
+       1e-4 at -3.16 mV, so step_typical's 1.997% rested on simulator error.
+     - major
+     - reltol 1e-4 in the models configuration, so every charge figure is run at it; the first
+       design at 1e-4 and 1e-5 agrees within 0.03 mV.
+     - ``sections`` at tt at both tolerances, recorded in the design notes; the step rows run at
+       1e-4.
+   * - R2
+     - CI4's summing plate was reset to vcm, so E1's offset reached the output 9.6 times over; at
+       one sigma of E1's offset (about 1.2 mV) the drift after reset is about 6% of the step.
+     - blocker
+     - CI4 is split into CI4_1 to CI4_4, each auto-zeroed on E1's summing node in ticks 1 to 3 of
+       T and floating until its own phase, with no reset to vcm.
+     - ``sections`` residuals; the noise bench, whose 1/f term through CI4 is gone; the mismatch
+       row of the offset after reset is an open item.
+   * - R3
+     - The step error was the drift of the summing-node charge after reset (4.1 mV at tt with zero
+       input).
+     - major
+     - The auto-zero of R2, and summing-node switches whose NMOS and PMOS opening charges cancel
+       (R5).
+     - ``sections`` dc offset estimate at every corner, a row of the project's configuration; the
+       zero-step run ``step_drift`` (make target).
+   * - R4
+     - The OTAs' noise was four times its budget, because a Miller OTA sampled at the end of a
+       phase leaves about kT (1 + n) / (beta Cc) whatever its current.
+     - blocker
+     - Cc scaled with the pair current, E3 and E4 pairs in weak inversion, E4's sink scaled for
+       slew; six design points recorded. The noise row is still missed and stays open.
+     - ``noise`` row at every corner; the design-point table in the design notes.
+   * - R5
+     - The antiphase dummies were on for 7/8 of the frame and leaked most of the charge into E1's
+       summing node, and their 0.44 ratio was nulled at tt only.
+     - major
+     - Dummies removed. Every switch with a terminal on a summing node is a transmission gate with
+       its PMOS 1.25 times as wide as its NMOS, which nulls the opening charge at all three
+       corners.
+     - ``injection`` bench at every corner; ``sections`` dc offset row.
+   * - R6
+     - The noise estimate measured each OTA as a follower into 1 pF and added its sample to E1's
+       output as state, anywhere from 2 times optimistic to 25 times pessimistic.
+     - blocker
+     - Rebuilt: the charge that each switch freezes, from .noise of the circuit in that switch
+       state, carried through the frame recursion with the shared CI4 sample.
+     - ``noise`` row; the hand check of E1's sampled noise in the design notes.
+   * - R7
+     - CI4's reference opened on the same edge as E4's reset, so E4's reset kick reached C1 in
+       every phase.
+     - major
+     - With the auto-zero, CI4_i's reference is taken at the end of tick 3 of T, a tick after E4's
+       reset opens, and E4 returns to the same reset level in Ti, so the kick cancels.
+     - ``sections`` residuals at every corner.
+   * - R8
+     - ``e1_settle`` read settling against the end of the phase, which hides a slow tail.
+     - minor
+     - Not yet changed. The bench still reads against the value at the end of the phase.
+     - Open item ``settle_reference``.
+   * - V1
+     - The four CI4_i share one sample of E1 and of E4, which reaches the output with an in-band
+       gain of 1.71 instead of 0.99.
+     - major
+     - Modelled in the noise bench as one correlated source. It is the largest single term (about
+       152 of 247 uV at tt) and is accepted for the offset it removes.
+     - ``noise`` bench with shared samples.
+   * - V2
+     - Scaling the OTAs alone cannot reach 200 uV within 125 uA.
+     - blocker
+     - Levers combined as far as the current allows (111.3 uA at tt); 200 uV is still missed.
+     - ``noise`` row and the design-point table.
+   * - V3
+     - The floating CI4_i plates leak for up to 50 us at ff_hot.
+     - major
+     - Narrow switch (2 um NMOS) without dummies on CI4_i's plate.
+     - ``sections`` residuals at ff_hot; the leakage bench does not yet hold the CI4_i plates
+       (open item ``memory_leakage``).
+   * - V4
+     - reltol 1e-4 against the CPU budget.
+     - major
+     - Accuracy first; CI may take up to 60 minutes.
+     - Step run times recorded in the design notes.
+   * - V5
+     - E1's feedback factor was misstated as 0.22 to 0.086.
+     - minor
+     - (1 + b_i) / (1 + b_i + CI4 / C1) is used.
+     - ``noise`` bench.

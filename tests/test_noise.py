@@ -87,7 +87,7 @@ def test_weights_of_the_summing_node():
     weights = noise.ratios(capacitance)
     assert weights["ci4"] == pytest.approx(2.0) and weights["cd1_3"] == pytest.approx(4.0) and weights["cin"] == 1.0
     probe = dict(noise.EVENTS["t3"]["probes"])[("c1", 3)].format(**weights)
-    assert noise.expression_of(probe) == ("2*v(xbiquad.xe1.ci4_top) - 2*v(e4_out) - 4*v(xbiquad.xe1.bottom3)"
+    assert noise.expression_of(probe) == ("2*v(xbiquad.xe1.ci4_top3) - 2*v(e4_out) - 4*v(xbiquad.xe1.bottom3)"
                                           " + 4*v(xbiquad.xe1.top3)")
 
 
@@ -177,17 +177,15 @@ def test_slow_noise_reaches_the_output_directly(gains):
 
 
 def test_event_with_an_unknown_control_fails(monkeypatch):
-    monkeypatch.setitem(noise.EVENTS, "t_azero", dict(noise.EVENTS["t_azero"], on={"c1_rst", "ci4_sum9"}))
-    with pytest.raises(measure.MeasureError, match="ci4_sum9"):
+    monkeypatch.setitem(noise.EVENTS, "t_azero", dict(noise.EVENTS["t_azero"], on={"c1_rst", "ci4_9"}))
+    with pytest.raises(measure.MeasureError, match="ci4_9"):
         noise.event_deck("header.spice", "cells.spice", "t_azero", noise.ratios(CAPACITANCE))
 
 
-def test_auto_zero_state_holds_four_ci4():
+def test_auto_zero_state_closes_every_ci4():
     deck = noise.event_deck("header.spice", "cells.spice", "t_azero", noise.ratios(CAPACITANCE))
-    extra = [line for line in deck.splitlines() if line.startswith("xci4_")]
-    drawn = sum(1 for line in (noise.ROOT / "spice/e1_slice.spice").read_text().splitlines()
-                if line.split() and line.split()[-1] == "cap_ci4")
-    assert drawn + len(extra) == 4
+    for section in range(1, 5):
+        assert f"vci4_{section} ci4_{section}_c 0 {{vdd}}" in deck
 
 
 def test_covariance_that_is_not_positive_fails(gains):

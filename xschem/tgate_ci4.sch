@@ -16,9 +16,9 @@ C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=b}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {narrow: the floating plate leaks through it for up to 50 us} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {as m1, so that the two channels' charges cancel near mid-rail} 60 190 0 0 0.2 0.2 {}
+T {p 1.25 times n: the two channels' opening charges cancel at tt, ss_cold and ff_hot, so no dummies} 60 190 0 0 0.2 0.2 {}

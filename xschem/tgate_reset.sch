@@ -10,26 +10,15 @@ C {ipin.sym} -400 -260 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 -240 0 0 {name=p4 lab=en_b}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=b}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {equal widths, it opens on summing nodes} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 4 kohm at ss 1.08 v, a pole near 25 mhz in e1's unity-gain loop} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {about 4 kohm at ss 1.08 v, a pole near 25 mhz in e1's unity-gain loop; narrow for its gate leakage} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l31 sig_type=std_logic lab=b}
-C {lab_pin.sym} 320 30 0 1 {name=l32 sig_type=std_logic lab=b}
-C {lab_pin.sym} 280 0 0 0 {name=l33 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 320 0 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {half-width dummies on side b, the summing node, driven in antiphase: the reset opens with E1 in feedback, so its charge would stay on C1} 360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=M4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l35 sig_type=std_logic lab=b}
-C {lab_pin.sym} 320 230 0 1 {name=l36 sig_type=std_logic lab=b}
-C {lab_pin.sym} 280 200 0 0 {name=l37 sig_type=std_logic lab=en}
-C {lab_pin.sym} 320 200 0 1 {name=l38 sig_type=std_logic lab=vdd}
+T {p 1.25 times n: the two channels' opening charges cancel at tt, ss_cold and ff_hot, so no dummies} 60 190 0 0 0.2 0.2 {}

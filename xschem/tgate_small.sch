@@ -16,20 +16,9 @@ C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=b}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {a plate that is switched once and left to float: small channel charge, r_on c under 50 ns} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {equal width balances the channel and overlap charge of the nmos near mid-rail} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l15 sig_type=std_logic lab=b}
-C {lab_pin.sym} 320 30 0 1 {name=l16 sig_type=std_logic lab=b}
-C {lab_pin.sym} 280 0 0 0 {name=l17 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 320 0 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {half-width dummies on side b, the summing node, driven in antiphase} 360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l19 sig_type=std_logic lab=b}
-C {lab_pin.sym} 320 230 0 1 {name=l20 sig_type=std_logic lab=b}
-C {lab_pin.sym} 280 200 0 0 {name=l21 sig_type=std_logic lab=en}
-C {lab_pin.sym} 320 200 0 1 {name=l22 sig_type=std_logic lab=vdd}
+T {p 1.25 times n: the two channels' opening charges cancel at tt, ss_cold and ff_hot, so no dummies} 60 190 0 0 0.2 0.2 {}
