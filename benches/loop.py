@@ -56,8 +56,8 @@ def deck(header, netlist, on, schematic=()):
         "rdc_e3 e3_out e3_sum 10meg",
         "rdc_e4 e4_out e4_sum 10meg",
         "iinj 0 e1_amp_out dc 0 ac 0",
-        "* memory plates behind open switches have no dc path at all; 1 TOhm to ground gives them one",
-        ".options rshunt=1e12",
+        "* memory plates behind open switches have no dc path at all; 1 GOhm to ground gives them one, far above any capacitor's impedance at the crossover",
+        ".options rshunt=1e9",
         "xload vout 0 cap_cmim w=57.6u l=57.6u",
         CONTROL,
     ])

@@ -290,6 +290,26 @@ def terms(capacitance, sampled, slow, kelvin, gains=None):
     return {term: math.sqrt(max(value, 0.0)) for term, value in power.items()}
 
 
+def schematic_netlist(netlist, out="cells_schematic.spice"):
+    """The run's netlist with the E1 slice taken back to its schematic, since the extraction
+    flattens the device names by which each OTA's noise is grouped."""
+    kept, inside, found = [], False, False
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "e1_slice"] or words[:2] == [".SUBCKT", "e1_slice"]:
+            inside, found = True, True
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            kept.append(line)
+    if not found or inside:
+        raise measure.MeasureError(f"{netlist}: no complete e1_slice subcircuit")
+    kept.append(f'.include "{ROOT / "spice/e1_slice.spice"}"')
+    Path(out).write_text("\n".join(kept) + "\n")
+    return out
+
+
 def sampled_noise(header, netlist, weights):
     found = {}
     for event, spec in EVENTS.items():
@@ -311,7 +331,7 @@ def main():
     capacitance = read_printed("capacitors.log", CAPACITANCES)
     bench.ngspice("followers.cir", follower_deck(header, netlist))
     slow = {name: in_band(f"follower_{name}.txt") for name in FOLLOWERS}
-    sampled = sampled_noise(header, netlist, ratios(capacitance))
+    sampled = sampled_noise(header, schematic_netlist(netlist), ratios(capacitance))
     found = terms(capacitance, sampled, slow, kelvin)
     total, shares = measure.rms_sum(found)
 

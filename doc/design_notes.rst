@@ -185,6 +185,107 @@ because its own gate current reached the summing nodes at tt. The ``switches`` a
 benches first had the summing-node switch turned round, with the summing side on the plate;
 they now connect it as the circuit does.
 
+Accuracy of the charge figures
+------------------------------
+
+Every figure that rests on charge is now run at reltol 1e-4, which the models configuration sets
+for every bench. The ``sections`` bench on the first design (CI4 reset to vcm, schematic, tt) reads
+a dc offset estimate of -3.156 mV at 1e-4 and -3.133 mV at 1e-5, 0.023 mV apart, against -2.16 mV
+at 1e-3. The run took 4.6 minutes at 1e-4 and 7.5 minutes at 1e-5.
+
+E1's offset auto-zeroed through CI4
+-----------------------------------
+
+CI4 was reset to vcm in every phase, so E1's offset reached the output 9.6 times over. CI4 is now
+four capacitors, CI4_1 to CI4_4 of 2.3956 units each, with one switch each (``tgate_ci4``) between
+its summing plate and E1's summing node and its other plate on E4's output. All four close in
+ticks 1 to 3 of T, while E1 is in unity gain and E4 sits at its reset level, and CI4_i closes again
+from tick 3 of its own phase Ti. The charge it then gives is CI4 times E4's change from the
+auto-zero level, and E1's offset and E4's reset kick cancel in it. There is no reset to vcm.
+
+The auto-zeroed plates must open while E1 is still in unity gain, and the reset drivers open C1's
+short faster than a plate driver opens a summing plate. C1's short and CIN's vcm plate are
+therefore held through tick 4, a tick after the auto-zero ends. CIN's vin plate then closes at
+tick 6, not 5, to keep a whole tick between CIN's vcm and vin switches, because both are driven
+from the late outputs of plate drivers. E1 still has two ticks to integrate the input
+(``e1_settle`` reads the T step from tick 6).
+
+The first run of the scheme (``sections``, first-cut OTAs and the dummy-compensated switches,
+schematic) read dc offset estimates of -0.22 mV at tt, +0.26 mV at ss_cold and +9.8 mV at ff_hot,
+against -3.16 mV at tt before. At ff_hot the residuals of E1's charge equation grew from -1.3 mV in
+section 1 to -5.4 mV in section 3, roughly with the time that CI4_i floats, which points to leakage
+of the floating plates (review V3). The leakage bench does not hold these plates yet.
+
+Summing-node switches without dummies
+-------------------------------------
+
+The antiphase dummies were on for most of the frame and leaked into the summing nodes, and their
+width nulled the opening charge at tt only. A transmission gate at mid-rail can null its own
+opening charge when the PMOS channel and overlap charge equal the NMOS's. A sweep of the PMOS width
+against an 8 um NMOS, both single-finger, each gate opened by a plate driver between two ideal
+sources at vcm, gave the total charge into either side (scratch deck, the deck of the
+``injection`` bench with the ratio swept):
+
+=========  ==========  ==========  ==========
+P to N     tt          ss_cold     ff_hot
+=========  ==========  ==========  ==========
+1.0        -1.20 fC    -1.07 fC    -1.31 fC
+1.25       +0.001 fC   -0.040 fC   +0.095 fC
+1.5        +1.20 fC    +0.99 fC    +1.50 fC
+=========  ==========  ==========  ==========
+
+The three corners move N and P together, so one ratio serves them all. Every switch with a
+terminal on a summing node (``tgate_sum``, ``tgate_sum1`` to ``tgate_sum3``, ``tgate_reset``,
+``tgate_small`` and ``tgate_ci4``) now has its PMOS 1.25 times as wide as its NMOS and no dummies.
+The ``injection`` bench first read +0.71 fC at tt and +0.96 fC at ff_hot for ``tgate_sum`` and
++0.56 fC and +0.74 fC for ``tgate_reset``, the two cells drawn with two fingers, against under
+0.1 fC for the single-finger cells. Both are now single fingers like the swept devices. The charge
+into each side then reads (``injection``, one run a corner):
+
+===============  ==========  ==========  ==========
+switch           tt          ss_cold     ff_hot
+===============  ==========  ==========  ==========
+tgate_sum1       +0.026 fC   -0.001 fC   +0.043 fC
+tgate_sum2       -0.003 fC   -0.042 fC   +0.102 fC
+tgate_sum3       -0.100 fC   -0.094 fC   +0.013 fC
+tgate_sum        -0.342 fC   -0.117 fC   -0.261 fC
+tgate_reset      -0.052 fC   -0.081 fC   +0.060 fC
+tgate_small      +0.031 fC   -0.006 fC   +0.051 fC
+tgate_ci4        +0.012 fC   -0.004 fC   +0.026 fC
+===============  ==========  ==========  ==========
+
+The wide ``tgate_sum`` (CD1_4 and every CD2 switch) keeps -0.34 fC at tt, about 0.45 mV on C1,
+so the ratio of a wide gate must be set on its own width. The budget of 0.1 mV equivalent at a
+summing node is 0.075 fC on C1, which only the three narrowest cells meet at every corner.
+
+Offset estimate after the noise redesign and the drawn slice
+------------------------------------------------------------
+
+With the redesigned OTAs, the drawn E1 slice in place of its schematic and the switches of the
+previous section still in two fingers, ``sections`` read dc offset estimates of +2.32 mV at tt,
++0.69 mV at ss_cold and +16.5 mV at ff_hot, where the first and second frames after reset also
+disagree by 0.8 mV. Every residual of E1's charge equation is now near -2 mV at tt and -3.6 mV to
+-5.5 mV at ff_hot, and the kicks at the ends of T1 to T3 are +0.9 mV to +2 mV. The three changes
+were not run apart, so the cause is not yet separated. E1's input pair now has 2.4 pA of gate
+current at tt, and the extracted slice puts 540 fF on E1's summing node and 2.6 pF on its output
+against estimates of 25 fF and 40 fF. The offset estimate is a row of the project's
+configuration (``offset_estimate``, 1 mV) and stays open.
+
+Loop and noise benches on the extracted slice
+---------------------------------------------
+
+With the extracted E1 slice and the switches without dummies, the operating point of ``e1_loop``
+failed at tt in the T reset configuration (gmin and source stepping both failed, then "timestep
+too small"), while ss_cold and ff_hot converged. Lowering the shunt that ngspice puts from every
+node to ground from 1 TOhm to 1 GOhm made it converge. 1 GOhm is far above the impedance of any
+capacitor in the loop at the crossover (about 160 kOhm for 1 pF at 1 MHz).
+
+The ``noise`` bench groups each device's noise by its OTA's instance path, and the extraction
+flattens the slice's device names, so the first run on the drawn slice found no E1 noise at
+ff_hot and failed. The noise row is held on the schematic, so the bench now takes the slice back
+to spice/e1_slice.spice in its own copy of the run's netlist. The same runs failed their
+operating points at tt and ss_cold on the extraction.
+
 Noise estimate
 --------------
 

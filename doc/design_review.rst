@@ -166,7 +166,7 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
    * - V3
      - The floating CI4_i plates leak for up to 50 us at ff_hot.
      - major
-     - Narrow switch (2 um NMOS) without dummies on CI4_i's plate.
+     - Narrow switch (2 um NMOS, 2.5 um PMOS) without dummies on CI4_i's plate.
      - ``sections`` residuals at ff_hot; the leakage bench does not yet hold the CI4_i plates
        (open item ``memory_leakage``).
    * - V4

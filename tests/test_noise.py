@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 import struct
 
 import numpy as np
@@ -192,3 +193,22 @@ def test_covariance_that_is_not_positive_fails(gains):
     broken = {"t1": {"e2": np.diag([-1e-10, 0.0, 0.0, 0.0])}}
     with pytest.raises(measure.MeasureError, match="ota_e2"):
         noise.terms(CAPACITANCE, broken, {}, 300, gains)
+
+
+def test_schematic_netlist_replaces_the_extracted_slice(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota_e1 a b\nXM1 a b\n.ends\n.subckt e1_slice vdd vss\nX0 vdd vss flat\n.ends\n"
+                       ".subckt core a\n.ends core\n")
+    text = Path(noise.schematic_netlist(netlist, tmp_path / "out.spice")).read_text()
+    assert "X0 vdd vss flat" not in text and ".subckt ota_e1 a b" in text and ".subckt core a" in text
+    assert text.strip().endswith('spice/e1_slice.spice"')
+
+
+def test_schematic_netlist_without_the_slice_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota_e1 a b\n.ends\n")
+    with pytest.raises(measure.MeasureError, match="e1_slice"):
+        noise.schematic_netlist(netlist, tmp_path / "out.spice")
+    netlist.write_text(".subckt e1_slice a b\nX0 a b flat\n")
+    with pytest.raises(measure.MeasureError, match="e1_slice"):
+        noise.schematic_netlist(netlist, tmp_path / "out.spice")
