@@ -129,7 +129,8 @@ def event_deck(header, netlist, event, weights):
         raise measure.MeasureError(f"{event}: no control {', '.join(sorted(unknown))} in the biquad")
     # 1 GH from each output to its summing node sets the operating point and is open above a few hertz
     lines += [f"ldc_{name} {name}_out {name}_sum 1e9" for name in ("e1", "e2", "e3", "e4")]
-    lines += [".options rshunt=1e12"]
+    # 1 GOhm: 1 TOhm left the operating point of the switches without dummies unsolved at tt
+    lines += [".options rshunt=1e9"]
     lines += [f"bprobe{k} probe{k} 0 v = {expression_of(node.format(**weights))}" for k, (_, node) in enumerate(spec["probes"])]
     lines.append(".control")
     for index, (a, b) in enumerate(probe_pairs(len(spec["probes"]))):

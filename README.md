@@ -19,40 +19,41 @@ at least 89.3 dB of attenuation from 2 kHz to 8 kHz, and every row is held to th
                 │   ┌── C1 ──┐  │                  │
                 ├───┤  E1    ├──┴── e1_out ──┬── CD2_i ──► E2 ── CD4_i ──► E4 ──┐
                 │   └────────┘               │   (b_i)         (c/CI4 b_i)      │
-                └────────── CI4 ◄────────────┼──────────────────────────────────┘
+                └──────── CI4_i ◄────────────┼──────────────────────────────────┘
                                              └── C3a ──► E3 ──► hold ──► E5 ──► vout (5 pF)
  clk, rst_n ──► sequencer (SystemVerilog) ──► phase drivers (kit cells) ──► every switch
 ```
 
 ## Results
 
-Figures from `signoff sim` runs on the schematic (xschem leaf cells with the hand-written SPICE
-above them), except e1_phase_margin, which comes from the extracted E1 slice. Nothing here comes
-from the real-number model yet; `signoff/pending` lists every row that is not met or not built.
+Figures from `signoff run` and `signoff sim` on the models configuration at reltol 1e-4, with the
+E1 slice simulated from its extracted layout and every other block from its schematic (xschem leaf
+cells with the hand-written SPICE above them). Nothing comes from the real-number model yet.
+`signoff/pending` lists every row that is not met, not measured or not built.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| step_typical, step error | 2% of step | 2.00% | 0.74% | 3.46% | `step`, transistors, schematic |
-| step_negative (own row), -200 mV step | 2% of step | - | 1.14% | - | `step_negative`, transistors, schematic |
-| supply_current | 125 uA | 63.9 uA | 47.5 uA | 88.3 uA | `step`, frame average; leaves out the sequencer logic (d_cosim) |
-| offset (reported) | - | -0.59 mV | -0.74 mV | -2.87 mV | `step`, before the step |
-| e1_phase_margin | 55 deg | 61.6 deg | 73.5 deg | 60.5 deg | `e1_loop`, extracted E1 slice (`signoff run signoff/e1_slice.toml`) |
-| e1_settling | 6 us | 3.19 us | 3.45 us | 3.19 us | `e1_settle`, schematic, before the E1 slice was drawn |
-| amplifier_stability | 55 deg | 73.1 deg | 74.7 deg | 69.3 deg | `amps`, schematic |
-| bias_startup | 20 us | 1.67 us | 1.66 us | 1.47 us | `startup`, schematic |
-| noise (estimate) | 200 uV rms | 247 uV | 212 uV | 282 uV | `noise`, schematic: charges frozen at each switching instant, from .noise of that switch state, through the frame recursion, with the split CI4's auto-zero |
+| step_typical, step_corners | 2% of step | not measured | not measured | not measured | `step`: the run takes over 90 minutes a corner and CI stops it at 60 |
+| step_negative (own row) | 2% of step | - | not measured | - | `step_negative`, as `step` |
+| supply_current | 125 uA | 111.3 uA | - | - | OTAs and bias only, `ota_open` and `startup` (schematic); the row needs `step` |
+| offset_estimate (own row) | +-1 mV | +1.98 mV | +0.38 mV | +16.3 mV | `sections`, transistors, extracted E1 slice |
+| e1_phase_margin | 55 deg | 68.5 deg | 74.8 deg | 66.5 deg | `e1_loop`, extracted E1 slice |
+| e1_settling | 6 us | 3.17 us | 3.34 us | 5.46 us | `e1_settle`, extracted E1 slice |
+| amplifier_stability | 55 deg | 77.0 deg | 81.8 deg | 69.3 deg | `amps`, schematic |
+| bias_startup | 20 us | 1.67 us | 1.67 us | 1.47 us | `startup`, schematic |
+| noise (estimate) | 200 uV rms | 244 uV | 212 uV | 282 uV | `noise`, schematic; ss_cold and ff_hot with the switches before their dummies were removed |
+| e1_area (reported) | - | 120,900 um2 | | | `signoff run signoff/e1_slice.toml` |
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
 | sequencer bench, reset test, flow | | not built | | | open items |
 
-The whole filter runs at every corner with the sequencer driving every switch through the phase
-drivers. At tt the step error is exactly at the 2% limit, with no margin. Nearly all of it is an
-offset that builds up after reset: the charge and gate leakage of the summing-node switches. The
-same effect takes ff_hot to 3.46%, and the noise estimate is more than twice its limit. The E1
-slice is drawn and signs off on its own (DRC, LVS, extraction and e1_phase_margin), and the models
-configuration now simulates its extraction, whose wiring capacitance is far over the estimated
-loads; the step rows have not been run on it yet. The real-number model, the sequencer's own
-benches and flow, the datasheet and three of the four planted faults are not built yet. Each of
-these is a row of `signoff/pending`, with its figure.
+E1's offset no longer reaches the output through CI4: CI4 is four capacitors, each auto-zeroed on
+E1's summing node while E1 is in unity gain in phase T. The switches on the summing nodes have no
+dummies, and their PMOS is 1.25 times as wide as their NMOS, which nulls the opening charge of a
+narrow gate at every corner. The charge left at E1's summing node in each phase is still about
+2 mV at tt and up to 5.5 mV at ff_hot in units of E1's output, so the offset that builds up after
+reset misses its 1 mV row at tt and ff_hot. The noise estimate misses 200 uV at every corner after
+six recorded design points. The E1 slice is drawn, DRC clean and LVS matched, and signs off on its
+own configuration. Its extracted wiring is far over the estimated loads.
 
 ## Set-up
 
@@ -62,7 +63,7 @@ the KLayout Python module (`$PYTHON_EXE`, default python3), and
 `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of
 the specification; only its last line SIGNOFF PASS means signed off.
 
-    make step    # the typical step run: the whole filter on transistors at tt (about 30 minutes)
+    make step    # the typical step run: the whole filter on transistors at tt (over 90 minutes)
     make test    # the tests: pytest, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what a fresh machine lacks and runs `make test`.
