@@ -515,6 +515,12 @@ Area. The bounding box is 692.04 um by 181.75 um, 125,733 um2 (``e1_slice.area_u
 ``signoff run`` of the E1 slice configuration, from the extracted layout). The device row takes
 the width, and of its 690 um the four bus switches take about 280 um.
 
+The figures of this section come from the first drawing, with the first-cut OTAs and the switches
+with dummies. The script takes every size from the netlists, so the slice was redrawn with the
+redesigned OTAs and the switches without dummies, and then read 123,140 um2 (``signoff run`` of
+the E1 slice configuration on a clean clone) with DRC, LVS and its row passing. Its wiring
+capacitance has not been tabled again.
+
 Wiring capacitance. The extracted slice carries 6.3 pF of wiring capacitance in all
 (``e1_slice.wiring_fF``, same run). Every net is far over the estimated wire load that stood in
 the schematic before the slice was drawn, as the table shows (``signoff extract`` of the E1
@@ -548,8 +554,8 @@ ff_hot     65.8 deg     60.49 deg       T1
 =========  ===========  ==============  ============================================
 
 The models configuration takes the same extraction (``signoff sim`` of ``e1_loop`` at tt, whose
-netlist is headed "e1_slice, extracted by Magic") and reads 61.59 deg in T1. The step, sections
-and settling benches have not been run on the extraction. Three parasitics are large enough to
+netlist is headed "e1_slice, extracted by Magic") and reads 61.59 deg in T1. The sections and settling benches have since run on the redrawn
+extraction (results table of the README), and the step bench has not finished on it. Three parasitics are large enough to
 move the step error and the offset, and stand in the open items: the coupling across the bus
 switches, the capacitance of the floating memory plates to vss, and the coupling between the
 two wires of each capacitor, which run side by side down the gap and add to the capacitor
