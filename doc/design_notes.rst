@@ -555,7 +555,7 @@ ff_hot     65.8 deg     60.49 deg       T1
 
 The models configuration takes the same extraction (``signoff sim`` of ``e1_loop`` at tt, whose
 netlist is headed "e1_slice, extracted by Magic") and reads 61.59 deg in T1. The sections and settling benches have since run on the redrawn
-extraction (results table of the README), and the step bench has not finished on it. Three parasitics are large enough to
+extraction (see Results in the project overview), and the step bench has not finished on it. Three parasitics are large enough to
 move the step error and the offset, and stand in the open items: the coupling across the bus
 switches, the capacitance of the floating memory plates to vss, and the coupling between the
 two wires of each capacitor, which run side by side down the gap and add to the capacitor
