@@ -41,7 +41,7 @@ cells with the hand-written SPICE above them). Nothing comes from the real-numbe
 | e1_settling | 6 us | 3.17 us | 3.34 us | 5.46 us | `e1_settle`, extracted E1 slice |
 | amplifier_stability | 55 deg | 77.0 deg | 81.8 deg | 69.3 deg | `amps`, schematic |
 | bias_startup | 20 us | 1.67 us | 1.67 us | 1.47 us | `startup`, schematic |
-| noise (estimate) | 200 uV rms | 244 uV | 204 uV | 282 uV | `noise`, schematic; ff_hot with the switches before their dummies were removed |
+| noise (estimate) | 200 uV rms | 244 uV | 204 uV | 280 uV | `noise`, schematic |
 | e1_area (reported) | - | 123,100 um2 | | | `signoff run signoff/e1_slice.toml`, extracted layout |
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
 | sequencer bench, reset test, flow | | not built | | | open items |
