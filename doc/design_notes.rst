@@ -76,8 +76,8 @@ the budget stays an open item.
 
 At reltol 1e-4, with the redesigned OTAs and the extracted E1 slice, the whole run is far slower.
 In a full ``signoff run`` of the models configuration, four step runs at once (tt, ss_cold and
-ff_hot, and the downward step at ss_cold) were still running after 90 minutes of CPU time each,
-against 24 to 29 minutes a corner for the first design at 1e-3. CI has 120 minutes in all, so
+ff_hot, and the downward step at ss_cold) did not finish within the bench's limit of 120 minutes
+and were stopped, against 24 to 29 minutes a corner for the first design at 1e-3. CI has 120 minutes in all, so
 ``step`` and ``step_negative`` now stop at 60 minutes, their rows stay open, and ``make step``
 runs the same bench with room to finish (``step_full``). The time of a whole run and the share
 that the extracted wiring and the larger OTAs take of it have not been measured yet.

@@ -33,7 +33,7 @@ cells with the hand-written SPICE above them). Nothing comes from the real-numbe
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| step_typical, step_corners | 2% of step | not measured | not measured | not measured | `step`: the run takes over 90 minutes a corner and CI stops it at 60 |
+| step_typical, step_corners | 2% of step | not measured | not measured | not measured | `step`: the run does not finish in 120 minutes a corner, and CI stops it at 60 |
 | step_negative (own row) | 2% of step | - | not measured | - | `step_negative`, as `step` |
 | supply_current | 125 uA | 111.3 uA | - | - | OTAs and bias only, `ota_open` and `startup` (schematic); the row needs `step` |
 | offset_estimate (own row) | +-1 mV | +1.98 mV | +0.38 mV | +16.3 mV | `sections`, transistors, extracted E1 slice |
@@ -63,7 +63,7 @@ the KLayout Python module (`$PYTHON_EXE`, default python3), and
 `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of
 the specification; only its last line SIGNOFF PASS means signed off.
 
-    make step    # the typical step run: the whole filter on transistors at tt (over 90 minutes)
+    make step    # the typical step run: the whole filter on transistors at tt (over two hours)
     make test    # the tests: pytest, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what a fresh machine lacks and runs `make test`.
