@@ -46,7 +46,7 @@ pytest:
 	python3 -m pytest -q tests
 
 step: all
-	signoff sim signoff/vetmux_biquad.toml step_full --corner tt
+	signoff sim signoff/vetmux_biquad.toml step --corner tt
 
 step-drift: all
 	signoff sim signoff/vetmux_biquad.toml step_drift --corner tt

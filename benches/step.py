@@ -60,6 +60,9 @@ xdut vdd 0 vcm vin clk rst_n vout vetmux_biquad
 xload vout 0 cap_cmim w=57.6u l=57.6u
 
 .control
+* the sequencer's A devices would lower trtol to 1 for the whole circuit; the default of 7 moved the
+* output by 0.03 mV and takes a third fewer time points
+set xtrtol=7
 save v(vout) vsupply#branch
 tran 0.2u {stop} uic
 wrdata step.txt v(vout) vsupply#branch

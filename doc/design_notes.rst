@@ -74,110 +74,32 @@ there, over the budget of 15 minutes a corner. Whole runs took 24 minutes at tt 
 29 minutes a corner with the three corners at once. The bench's limit is set to 120 minutes, and
 the budget stays an open item.
 
-At reltol 1e-4, with the redesigned OTAs and the extracted E1 slice, the whole run is far slower.
-In a full ``signoff run`` of the models configuration, four step runs at once (tt, ss_cold and
-ff_hot, and the downward step at ss_cold) did not finish within the bench's limit of 120 minutes
-and were stopped, against 24 to 29 minutes a corner for the first design at 1e-3. CI has 120 minutes in all, so
-``step`` and ``step_negative`` now stop at 60 minutes, their rows stay open, and ``make step``
-runs the same bench with room to finish (``step_full``). The time of a whole run and the share
-that the extracted wiring and the larger OTAs take of it have not been measured yet.
+At reltol 1e-4, with the redesigned OTAs and the extracted E1 slice, four step runs at once
+(tt, ss_cold and ff_hot, and the downward step at ss_cold) did not finish within 120 minutes
+in a full ``signoff run``. Two causes were found on a three-sample run of ``step`` (about seven
+frames from the start, tt, schematic unless stated, four runs at once):
 
-Summing-node switches: injected charge and gate leakage
--------------------------------------------------------
+==================================================  ============  ===========  ==========
+run                                                 wall time     time points  s a frame
+==================================================  ============  ===========  ==========
+schematic, sparse solver                            384 s         40,425       54
+schematic, KLU                                      385 s         40,443       54
+schematic, ``xtrtol`` 7                             267 s         25,874       38
+extracted slice, 5 um bus-switch fingers            913 s         40,156       128
+extracted slice, 20 um fingers, ``xtrtol`` 7        368 s         25,729       52
+==================================================  ============  ===========  ==========
 
-The first whole-filter run (``step`` at tt) missed by 44% of the step. The output followed the
-right shape but rose to about 1.4 times the ideal response. The cause was a large constant error
-in every phase, which after reset builds up with the filter's own step response. The charge
-equations of each amplifier were checked against E1's, E2's and E4's outputs at the end of each
-phase (a short run of the whole filter, read by a scratch script): E4's equation held, E2's held
-with a constant 1.2 mV, and E1's carried a constant residual, which grew to several millivolts
-a section with the first switch sizes.
-
-Two effects of the wide summing-node switches (104 um NMOS and PMOS, with a 240 um held-off NMOS
-to cancel memory leakage at ff_hot) made the error:
-
-* The charge that a switch leaves on a virtual ground when it opens. It lands on C1 (0.75 pF)
-  and is passed to the next section, and on E4's summing node it reaches E1 through CI4 in every
-  phase. An error at E2's summing node is the same in every frame and cancels in E4's difference.
-* Gate tunnelling of these thin-oxide devices, of the order of 1 pA per um of width. About
-  0.45 nA reached E1's summing node in T, where it moved the sampled input by 3.6 mV over the
-  four ticks of integration.
-
-The first fix keeps the wide bus-side switches, whose charge lands on driven outputs or on the floating
-bottom plate of a memory, and narrows every switch with a terminal on a summing node:
-
-* tgate_sum (CD1, CD2): 16 um, with half-width dummies on the summing side driven in antiphase.
-  The held-off NMOS is removed.
-* tgate_reset (C1, C2, C3b): 12 um, with dummies.
-* tgate_small (CIN's and CI4's summing plates, CI4's reset to vcm, E4's array and reset, and
-  C3a's E3 side): 4 um, with dummies on the summing side. E4's loop crosses over below 0.3 MHz,
-  so 12 kOhm at ss_cold with CD4_1 = 16.7 pF still leaves its pole near 0.8 MHz.
-
-With these sizes the ``sections`` bench at tt reads -0.68 mV for the input sample P0 and
-+1.2, +0.66, +0.41 and +0.33 mV for P1 to P4 in the first frame after reset (from -3.6, +0.5,
-+2.5, +1.8 and +1.5 mV before). ``e1_loop`` at tt rose from 60.9 deg to 65.2 deg in T1, and
-``e1_settle`` at tt fell from 5.9 us to 3.2 us, with every 300 mV step within 1% of its size.
-The 0.1 mV equivalent of the offset budget is still not met at the summing nodes; what it costs
-the step rows is read from ``step`` and ``step_drift``.
-
-Offset that builds up after reset
----------------------------------
-
-With the narrow switches the step rows came to 2.63% at tt, 0.52% at ss_cold and 1.46% at
-ff_hot (``step``, one run each). At tt the error grew with the shape of the filter's own step
-response and settled near -2.1%. It is the constant error of each phase, which reset clears
-to zero and which then builds up in the output over about 30 frames, as the offset analysis of
-the offset budget of the architecture (section Offset) predicts. The ``sections`` bench prints, for the frames after reset, the residual of
-E1's charge equation in every section and the step that E1's output takes between phases (the
-charge left on C1 when the summing-node plates open, and the leakage while E1 holds). From them
-it estimates the dc offset at the output (P0 less the sum of the residuals and steps):
--3.2 mV at tt, +1.5 mV at ss_cold and +2.7 mV at ff_hot.
-
-The summing-node switch of CD1_i is now sized for each section, so that R_on CD1_i is about
-that of section 4 (3, 9, 13 and 16 um). The dummies of these CD1 and CD2 switches are 0.44 of the
-switch, while tgate_reset and tgate_small keep half-width dummies. 0.44 is the ratio that nulls
-the opening charge of tgate_sum at tt in the ``switches`` bench (1.24 fC with half-width
-dummies, -1.24 fC with 6 um). The estimate then reads -2.4 mV at tt, +2.0 mV at ss_cold and
--1.3 mV at ff_hot. The rest is the corner-dependent balance of channel and overlap charge, and
-the gate leakage of E1's summing node (about 27 pA at tt from the rate at which E1's output
-drifts while it holds).
-
-The step runs of this set read 2.00% at tt, 0.74% at ss_cold and 3.46% at ff_hot (``step``), and
-the downward step 1.14% at ss_cold (``step_negative``). Half-width dummies with the same
-per-section sizes read 2.27% at tt. The zero-step run (``step_drift``, make target
-``step-drift``, tt) drifts by 4.1 mV over the 48 samples, against the 1 mV that the offset budget
-asks for, so the drift is nearly all of the error at tt. It stays open.
-
-E3's load on E1 in T4
----------------------
-
-``e1_settle`` at tt takes 3.19 us in T4 with C3a, E3, the hold capacitor and E5 connected, and
-2.29 us with C3a and the hold left open (``e1_settle_without_e3``, tt). The branch into E3
-adds 0.9 us, about 40%, more than the 5% that was estimated, so every settling run keeps it.
-
-Currents against the budget
----------------------------
-
-Each OTA takes 1 uA from the bias into its own diode and mirrors it. At tt the ``amps`` and
-``ota_open`` benches read E1 30.0 uA, E2 21.7 uA, E3 4.5 uA, E4 5.7 uA and E5 2.7 uA against
-budgets of 30, 22, 5, 6 and 3 uA, and ``startup`` reads 5.6 uA for the bias cell against 8 uA.
-The whole filter draws 63.9 uA at tt, averaged over 48 frames of ``step`` without the sequencer
-logic, against the 76 uA budget and the 125 uA limit. The constant-gm bias follows 1/R and
-temperature, so its outputs run from 0.78 uA (ss_cold) to 1.34 uA (ff_hot). E1 then draws
-41 uA at ff_hot, and its GBW falls to 4.1 MHz at ss_cold, 32% under 6 MHz, which is more than the
-25% that the settling budget allowed. ``e1_settle`` still reads 3.45 us at ss_cold.
-
-These are the first cut's currents. The noise redesign raised the OTAs and the bias to 111.3 uA
-at tt (section OTA redesign for noise).
-
-Bias start-up keeps a small current
------------------------------------
-
-A start-up that draws nothing once the reference runs needs a latch, and the latch version
-powered up wrongly at tt and could be forced into a state where the core stayed at 26 nA for
-200 us at ss_cold. The start-up is two weak PMOS in series that pull a control node high until
-the core runs. It keeps drawing 24 nA at tt (10 nA ss_cold, 40 nA ff_hot), about 0.5% of the
-cell, and starts in 1.5 us to 1.7 us after the supply reaches 90% (``startup``, all corners).
+The sequencer's XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit, which
+the control variable ``xtrtol`` undoes. With trtol 7 the held output moved by 0.028 mV against
+trtol 1 (0.599338 V against 0.599366 V in the frame before the step), under the 0.05 mV within
+which reltol 1e-4 and 1e-5 agree, and the frame-to-frame differences agreed within 1 uV. Most
+time points sit in the 2 ns after a clock edge: a tick without a control change takes 48 points,
+and one with a change about 200, most of them steps near 7 ps through the driver edges. The
+extracted netlist has one device for every drawn finger, and the four bus switches of the slice
+were drawn in 5 um fingers (480 of its 601 MOS devices). They are now drawn in 20 um fingers
+(241 devices, area 103,180 um2). KLU gave nothing at this size. ss_cold ran at 49 s a frame, so
+a 52-frame run takes about 45 minutes, three times the budget of 15 minutes a corner. The bench
+is stopped at 100 minutes, and ``step_cpu_time`` stays open.
 
 Memory leakage
 --------------
@@ -585,3 +507,61 @@ Failures met while drawing it, each with its cause and fix:
 - A configuration of kind analog refuses a bench that holds a cell without layout ("has no
   layout yet"), and the stages around E1 are not drawn. ``e1_loop`` there takes them from their
   xschem netlists (option ``--schematic``) and holds only the extracted slice.
+
+Junction leakage at E1's summing node
+-------------------------------------
+
+At ff_hot the residuals of E1's charge equation grow with the section (``sections``, schematic:
+-1.8, -3.2, -4.9 and -6.4 mV), and E1's output ramps at a constant rate while it evaluates. A
+probe of the floating CI4_i plates in the same run showed them drifting by only 36 uV a phase,
+about 0.09 mV at the output, so their leakage is not the cause. An operating point of every
+off switch on the summing node, both sides at vcm, gives the current out of its summing-side
+terminal (scratch deck, schematic cells):
+
+===============  ==========  ==========  ==========
+source           tt          ss_cold     ff_hot
+===============  ==========  ==========  ==========
+tgate_reset      +2.65 pA    +0.50 pA    +28.5 pA
+tgate_small      +0.88 pA    +0.17 pA    +9.5 pA
+tgate_sum1       +0.66 pA    +0.13 pA    +7.1 pA
+tgate_sum2       +1.99 pA    +0.38 pA    +21.4 pA
+tgate_sum3       +2.87 pA    +0.55 pA    +30.9 pA
+tgate_sum        +3.54 pA    +0.67 pA    +38.1 pA
+tgate_ci4 (x4)   +1.74 pA    +0.33 pA    +18.7 pA
+E1's gate        -2.42 pA    -0.94 pA    -6.57 pA
+total            +11.9 pA    +1.8 pA     +147.6 pA
+===============  ==========  ==========  ==========
+
+The leakage does not depend on channel length, so it is junction and gate-edge current, and it
+is the PMOS side that dominates. Per um of width and terminal, an off sg13_lv_nmos draws
+0.089 pA (tt), 0.011 pA (ss_cold) and 0.756 pA (ff_hot) from a node at vcm, and an off
+sg13_lv_pmos delivers 0.248, 0.043 and 2.505 pA. With the PMOS 1.25 times the NMOS for zero
+opening charge, every switch pushes current into the summing node. 148 pA at ff_hot is 1.5 fC
+in the ten ticks that E1 integrates, about 2 mV at E1's output a phase, against the 0.1 mV of
+the offset budget of the architecture (section Offset), and it is the most of the offset
+estimate at ff_hot (+18.2 mV on the schematic, +16.2 mV on the extracted slice).
+
+A held-off NMOS on each side of each summing-node switch, its drain and source on that side and
+its gate and bulk at vss, draws 1.51 pA/um at ff_hot and switches no charge. At 1.571 times the
+switch's NMOS width it cancels the PMOS side at ff_hot (25.14 um for ``tgate_sum`` down to
+3.14 um for ``tgate_ci4``). A prototype of this (schematic, scratch runs) gave:
+
+==========================  ==========  ==========
+figure                      tt          ff_hot
+==========================  ==========  ==========
+summing-node total, before  +11.9 pA    +147.6 pA
+summing-node total, after   -6.4 pA     -6.8 pA
+offset estimate, before     +1.55 mV    +18.2 mV
+offset estimate, after      -0.78 mV    -4.39 mV
+==========================  ==========  ==========
+
+What remains after it is mostly E1's own gate current. The same compensation on the plate side
+of the bus switches (476 um beside the 240 um and 360 um switch) moved the ff_hot estimate to
+-6.1 mV, so it was dropped. An earlier held-off NMOS had been removed with the first wide
+switches because its gate current reached the summing node at tt. With the narrow switches it
+lowers the total at tt as well, from +11.9 pA to -6.4 pA.
+
+The compensation is not yet in the design. It changes every summing-node cell, the drawn
+slice and so every charge figure, and the step, offset and mismatch runs on the present cells
+could not be repeated on it within this change. It is listed in the open items
+(``summing_leakage``).

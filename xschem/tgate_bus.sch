@@ -10,13 +10,14 @@ C {ipin.sym} -400 -260 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 -240 0 0 {name=p4 lab=en_b}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=240u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=b}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {takes most of e1's 632 ohm series budget} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=360u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 um fingers: each drawn finger is a device in the extracted netlist} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=360u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=en_b}
