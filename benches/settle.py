@@ -3,12 +3,18 @@
 Reset clears every memory, phase T integrates an input u, and the next phase is the section
 under test, so E1's output moves from -u to -u / (1 + b + c). u is chosen so that this is 300 mV.
 In T itself the step is the integration of u = 300 mV.
+
+The phase under test is held in the configuration of its last tick for EXTRA_TICKS more ticks,
+and the band is centred on the output's final value, a line through the end of that hold, so a
+tail still moving at the end of the phase counts against the settling time.
 """
 
 import argparse
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -21,6 +27,8 @@ import phases  # noqa: E402
 STEP = 0.3
 BAND = 1e-3
 RESET_TICKS = 4
+EXTRA_TICKS = 8
+QUIET_TICKS = 4
 CONFIGURATIONS = ("T", "T1", "T2", "T3", "T4")
 
 
@@ -32,7 +40,8 @@ def input_level(phase):
 
 
 def schedule(phase, without_e3=False):
-    """(start, controls) for reset, phase T and, unless phase is T, the phase under test."""
+    """(start, controls) for reset, phase T and, unless phase is T, the phase under test, and the end
+    of the run, EXTRA_TICKS after the end of the last phase."""
     steps = [(0.0, phases.RESET)]
     start = RESET_TICKS * phases.TICK
     for current in ("T",) if phase == "T" else ("T", phase):
@@ -42,7 +51,7 @@ def schedule(phase, without_e3=False):
                 on = on - {"c3a", "hold"}
             steps.append((start + tick * phases.TICK, on))
         start += phases.TICKS * phases.TICK
-    return steps, start
+    return steps, start + EXTRA_TICKS * phases.TICK
 
 
 def deck(header, netlist, phase, without_e3):
@@ -68,14 +77,47 @@ def deck(header, netlist, phase, without_e3):
     ]), stop
 
 
+def final_line(time, out, first, last):
+    """Least-squares line through the output from first to last, and the change of its slope across
+    that window, in volts."""
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < 8:
+        raise measure.MeasureError(f"only {np.count_nonzero(inside)} points from {first:.6g} s to {last:.6g} s")
+    middle = (first + last) / 2
+    slope, level = np.polyfit(time[inside] - middle, out[inside], 1)
+    halves = [(time >= first) & (time <= middle), (time >= middle) & (time <= last)]
+    slopes = [np.polyfit(time[half], out[half], 1)[0] for half in halves]
+    return (lambda at: level + slope * (np.asarray(at) - middle)), slope, (slopes[1] - slopes[0]) * (last - first)
+
+
 def settling(time, out, stop, phase):
-    """(settling time, step) of E1's output in the last phase of the run."""
-    first = stop - phases.TICKS * phases.TICK
-    start = first + (6 if phase == "T" else 3) * phases.TICK
-    final = measure.sample(time, out, [stop - 5e-9])[0]
-    before = measure.sample(time, out, [start - 5e-9])[0]
-    step = final - before
-    return measure.settling_time(time, out, start, final, BAND * abs(step)), step
+    """Settling time against the final value, step, tail after the phase, drift rate, settling time
+    against the output at the end of the held phase, and against the end of the phase, for E1's
+    output in the last phase of a run that ends at stop.
+
+    The final value is a line through the last QUIET_TICKS of the held phase, so that the constant
+    ramp of the summing node's leakage is not read as settling. A line that still bends over that
+    window would hide a slow tail, and fails.
+    """
+    if time[-1] < stop - 10e-9:
+        raise measure.MeasureError(f"phase {phase}: the run ends at {time[-1]:.6g} s, before {stop:.6g} s")
+    end = stop - EXTRA_TICKS * phases.TICK
+    start = end - (phases.TICKS - (6 if phase == "T" else 3)) * phases.TICK
+    final, slope, bend = final_line(time, out, stop - QUIET_TICKS * phases.TICK, stop)
+    before, ended = measure.sample(time, out, [start - 5e-9, end - 5e-9])
+    step = float(final(end)) - before
+    if abs(step) < STEP / 10:
+        raise measure.MeasureError(f"phase {phase}: E1's output steps by only {step * 1e3:.2f} mV")
+    band = BAND * abs(step)
+    if abs(bend) > band / 4:
+        raise measure.MeasureError(f"phase {phase}: E1's output still bends by {bend * 1e3:.3f} mV over the last "
+                                   f"{QUIET_TICKS} ticks of the held phase, so it has no final value")
+
+    seconds = measure.settling_time(time, out - final(time), start, 0.0, band)
+    held = measure.settling_time(time, out, start, out[-1], band)
+    inside = time <= end
+    against_end = measure.settling_time(time[inside], out[inside], start, ended, BAND * abs(ended - before))
+    return seconds, step, float(final(end)) - ended, slope, held, against_end
 
 
 def main():
@@ -90,12 +132,19 @@ def main():
         os.chdir(run)
         text, stop = deck(header, netlist, phase, arguments.without_e3)
         bench.ngspice("settle.cir", text)
-        time, (out,) = measure.read_wrdata("settle.txt", 1)
-        results[phase] = settling(time, out, stop, phase)
-    for phase, (seconds, step) in results.items():
+        try:
+            time, (out,) = measure.read_wrdata("settle.txt", 1)
+            results[phase] = settling(time, out, stop, phase)
+        except measure.MeasureError as error:
+            sys.exit(f"e1_settle: {error}")
+    for phase, (seconds, step, tail, slope, held, against_end) in results.items():
         print(f"settle_{phase.lower()}_us = {seconds * 1e6:.3f}")
         print(f"step_{phase.lower()}_mv = {step * 1e3:.1f}")
-    for seconds, _ in results.values():
+        print(f"tail_{phase.lower()}_mv = {tail * 1e3:.3f}")
+        print(f"drift_{phase.lower()}_mv_per_us = {slope * 1e-3:.4f}")
+        print(f"settle_held_{phase.lower()}_us = {held * 1e6:.3f}")
+        print(f"settle_end_{phase.lower()}_us = {against_end * 1e6:.3f}")
+    for seconds, *_ in results.values():
         print(f"settle_us = {seconds * 1e6:.3f}")
 
 
