@@ -585,3 +585,97 @@ Failures met while drawing it, each with its cause and fix:
 - A configuration of kind analog refuses a bench that holds a cell without layout ("has no
   layout yet"), and the stages around E1 are not drawn. ``e1_loop`` there takes them from their
   xschem netlists (option ``--schematic``) and holds only the extracted slice.
+
+Memory leakage of the switches without dummies
+----------------------------------------------
+
+The ``leakage`` bench holds every floating plate of the circuit with a 0 V source and reads the
+operating-point current into it, over one frame of 62.5 us. The plates are those of the switches
+in the netlists: CD1_1 to CD1_4 on ``tgate_sum1`` to ``tgate_sum3`` and ``tgate_sum``, CD2 on
+``tgate_sum``, CD4 and C3a on ``tgate_small``, CI4_1 to CI4_4 on ``tgate_ci4``, and the hold node
+in ``th``. Only the summing-side plate of a memory counts, because its bus plate is driven again
+before the charge is read. Memory plates sit at vcm with their summing node. The CI4_i plates
+follow E4's output while they float, so two are held at vcm + 0.4 V and two at vcm - 0.4 V with
+E1's summing node at vcm. The hold node sits at one end of the swing with E3's output at the
+other. The row ``memory_leakage`` holds the worst plate to 0.25 fC at every corner (schematic
+cells, ``signoff sim`` of ``leakage``, one run a corner):
+
+=========  ==========  ==========  ==========
+group      tt          ss_cold     ff_hot
+=========  ==========  ==========  ==========
+CD1        0.220 fC    0.041 fC    2.379 fC
+CD2        0.221 fC    0.042 fC    2.380 fC
+CD4        0.055 fC    0.011 fC    0.591 fC
+CI4        0.100 fC    0.019 fC    0.839 fC
+C3a        0.055 fC    0.011 fC    0.591 fC
+hold       0.013 fC    0.002 fC    0.160 fC
+worst      0.221 fC    0.042 fC    2.380 fC
+=========  ==========  ==========  ==========
+
+The row is met at tt and ss_cold and missed at ff_hot by a factor of 9.5. Single devices in
+scratch operating points (ff_hot, 1 um wide, L = 0.13 um, plate and far side at vcm) give the
+cause. An off NMOS loses 0.77 pA from each diffusion into its gate at vss, by tunnelling at the
+gate edge. An off PMOS gains 2.44 pA at each diffusion, 1.36 pA from its gate at vdd and 1.08 pA
+from its n-well. A gate with its PMOS 1.25 times its NMOS therefore gains about 2.3 pA per um of
+NMOS width on each side (0.21 pA at tt, 0.04 pA at ss_cold). The budget is 4.0 pA a plate, so at
+ff_hot no switch of this kind may have more than about 1.75 um of NMOS on a floating plate. The
+currents do not depend on the channel length between 0.13 um and 1 um.
+
+These changes were tried in the same scratch decks and none meets the row, so the cells are
+unchanged:
+
+* The PMOS well on vcm removes the well current and leaves 0.93 pA per um.
+* A PMOS of 0.32 times the NMOS nulls the leakage within 0.015 pA per um at all three corners,
+  but leaves the opening charge of an 8 um gate near -4.5 fC (the slope of the ratio sweep in
+  section Summing-node switches without dummies), sixty times the 0.075 fC of the summing nodes.
+* A held-off NMOS on each side, 1.5 times the switch NMOS, nulls the leakage at vcm within
+  0.07 pA per um at all three corners. Its tunnelling rises steeply with the plate voltage,
+  however, and the net is -3.7 pA and +2.5 pA per um at vcm + 0.15 V and vcm - 0.15 V. A small
+  memory's plate moves that far in a frame at ff_hot, because its bus switch leaks up to 2.5 nA
+  into the bus plate (0.17 V on CD1_1's 0.92 pF) and the summing plate follows it.
+* CI4_i's plate at vcm +-0.4 V gains 4.4 pA to 6.5 pA per um of NMOS, so ``tgate_ci4`` would need
+  less than 0.6 um.
+
+The gate tunnelling falls by about five times for 0.3 V less between gate and diffusion, so off
+levels nearer to mid-rail or switches sized for leakage rather than R_on are the remaining
+levers, and both change the phase drivers or the settling. The row stays open. The same
+currents load every summing node: E1's carries about 61 um of off switch NMOS, which comes to
+about 140 pA at ff_hot and matches the drift that ``e1_settle`` reads there (next section).
+
+E1 settling against the final value
+-----------------------------------
+
+``e1_settle`` read settling against E1's output at the end of the phase, which hides a tail that
+is still moving there. The bench now holds the phase under test for eight more ticks in the
+configuration of its last tick and centres the 0.1% band on a line through the last four ticks
+of that hold. The line takes out the constant drift of the summing nodes' leakage, which is
+printed as ``drift_<phase>_mv_per_us``. The bench fails if the slopes of the two halves of that
+window differ by more than a quarter of the band over it, because a line that still bends would
+hide a slow tail. It also prints the settling against the output at the very end of the hold
+(``settle_held``) and against the end of the phase (``settle_end``, the old reading). The
+settling figures, in us, from the extracted E1 slice (``signoff sim`` of ``e1_settle``):
+
+=========  ======  ==========  ==========  ==========  ==========  ==========
+corner     figure  T           T1          T2          T3          T4
+=========  ======  ==========  ==========  ==========  ==========  ==========
+tt         new     0.71        1.622       1.876       2.156       3.172
+tt         end     0.70        1.632       1.876       2.156       3.172
+ss_cold    new     0.815       2.958       3.340       3.015       3.173
+ss_cold    end     0.815       2.958       3.340       3.015       3.173
+ff_hot     new     0.60        1.644       1.844       1.677       3.181
+ff_hot     end     1.67        5.464       2.034       1.617       3.171
+ff_hot     held    14.18       17.97       12.20       7.807       6.251
+=========  ======  ==========  ==========  ==========  ==========  ==========
+
+The worst phase (``settle_us``, the ``e1_settling`` row) reads 3.172 us at tt, 3.340 us at
+ss_cold and 3.181 us at ff_hot against 6 us. The old bench at tt read the same figures as the new
+bench's end reading (run of the old bench at tt). No slow tail was found: the output at the end of
+the phase is within 0.4 uV of the line at tt and ss_cold and within 5.5 uV at ff_hot. At ff_hot,
+however, E1's output drifts by -0.184 mV/us in T and -0.110 mV/us in T1, and the old reading
+counted that drift as settling (5.464 us in T1). Read against the end of the hold, the drift
+carries the output out of the band for most of the hold, so that reading depends on the length
+of the hold and gates nothing. The ff_hot ``held`` figures were computed from that run's
+waveforms with the bench's final code, and the tt run is of the final code. The ss_cold and
+ff_hot runs were made before ``settle_held`` was printed and are otherwise the same code. The
+drift is the leakage of the previous section and is left to the ``memory_leakage`` and
+``offset_estimate`` rows.

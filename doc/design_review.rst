@@ -39,8 +39,8 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
        switch here sees Vgs near -0.5 V, several decades less leakage.
      - major
      - Single transmission gates sized for R_on C at ss_cold.
-     - ``leakage`` bench at ff_hot, every memory and the hold node over one frame, below 0.25 fC;
-       result in the design notes.
+     - ``memory_leakage`` row (``leakage`` bench) at every corner, every memory and the hold node
+       over one frame, below 0.25 fC. It misses at ff_hot and stays open.
    * - B5
      - Units of 0.5, 0.5 and 2 pF give about 177 uV of kT/C at ff_hot, about 203 uV with the OTAs.
      - major
@@ -149,8 +149,12 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
    * - R8
      - ``e1_settle`` read settling against the end of the phase, which hides a slow tail.
      - minor
-     - Not yet changed. The bench still reads against the value at the end of the phase.
-     - Open item ``settle_reference``.
+     - The phase under test is held for eight more ticks in the configuration of its last tick,
+       and settling is read against a line through the last four ticks of the hold. The line takes
+       out the constant drift of the summing-node leakage, which is printed apart, and the bench
+       fails if the line still bends.
+     - ``e1_settle`` at tt, ss_cold and ff_hot, old and new figures in the design notes; the
+       tests of ``tests/test_settle.py``.
    * - V1
      - The four CI4_i share one sample of E1 and of E4, which reaches the output with an in-band
        gain of 1.71 instead of 0.99.
@@ -167,8 +171,8 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - The floating CI4_i plates leak for up to 50 us at ff_hot.
      - major
      - Narrow switch (2 um NMOS, 2.5 um PMOS) without dummies on CI4_i's plate.
-     - ``sections`` residuals at ff_hot; the leakage bench does not yet hold the CI4_i plates
-       (open item ``memory_leakage``).
+     - ``memory_leakage`` row, which holds the CI4_i plates at either end of E4's swing (0.84 fC at
+       ff_hot, open); ``sections`` residuals at ff_hot.
    * - V4
      - reltol 1e-4 against the CPU budget.
      - major

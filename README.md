@@ -38,7 +38,8 @@ cells with the hand-written SPICE above them). Nothing comes from the real-numbe
 | supply_current | 125 uA | 111.3 uA | - | - | OTAs and bias only, `ota_open` and `startup` (schematic); the row needs `step` |
 | offset_estimate (own row) | +-1 mV | +1.98 mV | +0.38 mV | +16.3 mV | `sections`, transistors, extracted E1 slice |
 | e1_phase_margin | 55 deg | 68.5 deg | 75.2 deg | 66.8 deg | `e1_loop`, extracted E1 slice |
-| e1_settling | 6 us | 3.17 us | 3.34 us | 5.46 us | `e1_settle`, extracted E1 slice |
+| e1_settling | 6 us | 3.17 us | 3.34 us | 3.18 us | `e1_settle`, extracted E1 slice, against the final value |
+| memory_leakage (own row) | 0.25 fC | 0.22 fC | 0.04 fC | 2.38 fC | `leakage`, schematic cells |
 | amplifier_stability | 55 deg | 77.0 deg | 81.8 deg | 69.3 deg | `amps`, schematic |
 | bias_startup | 20 us | 1.67 us | 1.67 us | 1.47 us | `startup`, schematic |
 | noise (estimate) | 200 uV rms | 244 uV | 204 uV | 280 uV | `noise`, schematic |
