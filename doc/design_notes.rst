@@ -585,3 +585,85 @@ Failures met while drawing it, each with its cause and fix:
 - A configuration of kind analog refuses a bench that holds a cell without layout ("has no
   layout yet"), and the stages around E1 are not drawn. ``e1_loop`` there takes them from their
   xschem netlists (option ``--schematic``) and holds only the extracted slice.
+
+Crossings of the ranges
+-----------------------
+
+The locked corners pair slow transistors with the low supply, cold and wcs passives, and fast
+transistors with the high supply, hot and bcs passives. Four crossings are added in a
+configuration that CI does not run, which includes the models configuration and adds only its
+corners (``make crossings``). Each sets vcm to half its supply.
+
+============  =======  ====  =====  ====  ====  =======================================
+corner        process  vdd   temp   res   cap   nearest locked corner, and what differs
+============  =======  ====  =====  ====  ====  =======================================
+ss_cold_high  ss       1.32  0 C    wcs   wcs   ss_cold, supply
+ff_hot_low    ff       1.08  70 C   bcs   bcs   ff_hot, supply
+ss_cold_bcs   ss       1.08  0 C    bcs   bcs   ss_cold, passives
+ff_hot_wcs    ff       1.32  70 C   wcs   wcs   ff_hot, passives
+============  =======  ====  =====  ====  ====  =======================================
+
+The passives are crossed at the transistors' own supply and temperature rather than at 1.2 V and
+27 C, so that each crossing differs from its locked corner in one respect and the two figures can
+be compared directly. The hbt corner follows the transistors (no HBT is used).
+
+Each block's shortest bench was run once at each crossing (``signoff sim`` of the crossings
+configuration, one run a bench and corner), and at ss_cold and ff_hot for comparison
+(``signoff sim`` of the models configuration). The figures of ``e1_loop``, ``e1_settle`` and
+``sections`` come from the extracted E1 slice with the other stages from their schematics, and
+every other figure from the schematic. The ff_hot offset estimate is the earlier run of
+``sections`` in the project overview's results and was not repeated. The step, noise and leakage
+benches were not run at the crossings.
+
+=========  ==============================  ==============  =======  ============  ===========  ======  ==========  ==========
+bench      figure                          limit           ss_cold  ss_cold_high  ss_cold_bcs  ff_hot  ff_hot_low  ff_hot_wcs
+=========  ==============================  ==============  =======  ============  ===========  ======  ==========  ==========
+amps       least phase margin (deg)        55 min          81.8     83.5          71.4         69.3    67.9        79.9
+ota_open   least DC gain of E1 to E4 (dB)  66 min, budget  75.6     76.6          75.0         72.3    71.2        72.7
+ota_open   DC gain of E5 (dB)              66 min, budget  68.25    70.24         68.10        68.64   65.998      68.59
+ota_open   OTA and bias current (uA)       none here       82.0     92.4          99.5         153.6   140.5       127.2
+bias_op    each output at 0.3 V (uA)       none            0.780    0.835         0.955        1.341   1.271       1.094
+startup    start_us                        20 max          1.67     1.83          1.53         1.47    1.43        1.61
+switches   ron_sum_ohm                     none            4626     564           4626         174     342         174
+switches   q_inj_fc                        none            0.48     0.84          0.58         2.33    1.34        1.95
+drivers    t_sum_open_ns                   before bus      1.01     0.66          1.01         0.53    0.72        0.53
+drivers    t_bus_open_ns                                   2.89     1.89          2.89         1.53    2.06        1.53
+injection  tgate_sum, each side (aF)       75, budget      -117     -448          -117         -261    -188        -261
+e1_loop    pm_deg, least                   55 min          75.15    71.31         69.41        66.80   65.26       72.84
+e1_settle  settle_us, worst phase          6 max           3.34     3.17          3.28         5.46    5.08        4.93
+sections   dc_offset_frame2_mv             -1 to +1        +0.38    +1.40         +0.48        +16.3   +13.66      +13.69
+=========  ==============================  ==============  =======  ============  ===========  ======  ==========  ==========
+
+Every locked row holds at every crossing. Two crossings set a new least margin, both at
+ff_hot_low: E1's loop reads 65.3 deg in T with the reset closed against 66.8 deg at ff_hot, and
+the E5 follower 67.9 deg against 69.3 deg. At ss_cold_bcs the least amplifier margin (E5 again)
+falls from 81.8 deg to 71.4 deg, with 22% more bias current through the bcs resistor. E1's least
+margin at ss_cold_high is 71.3 deg in T1 against 75.2 deg at ss_cold, where E1's GBW rises from
+4.1 MHz to 4.7 MHz. The slowest settling stays at ff_hot (5.46 us in T1), and start-up stays
+under 2 us. The supply current row holds at tt only, and the OTAs and bias draw 140.5 uA at
+ff_hot_low against 153.6 uA at ff_hot. On-resistance, driver delays and the injection into
+ideal sources follow the transistors and the supply alone, so in them ss_cold_bcs repeats
+ss_cold and ff_hot_wcs repeats ff_hot. Each driver opens the summing side before the bus side
+at every corner.
+
+Two figures miss at a crossing.
+
+The offset estimate reads +1.40 mV at ss_cold_high, where ss_cold meets its row (+0.38 mV). The
+opening charge of the wide summing-node switches grows at the high supply (``injection``:
+tgate_sum -448 aF against -117 aF at ss_cold, tgate_sum3 -233 aF against -94 aF, tgate_reset
+-181 aF against -81 aF). The PMOS to NMOS width ratio of 1.25 was set on the locked corners,
+where the two channel charges move together, and on the high supply at ss they no longer
+balance. The residuals of E1's charge equation grow from -0.9 mV to -1.1 mV at ss_cold to
+-1.5 mV to -2.0 mV at ss_cold_high. Both ff crossings stay near ff_hot (+13.7 mV against
++16.3 mV). The offset estimate misses its row at tt and ff_hot already, so the crossings add one
+corner to that open item, and no fix was tried here.
+
+E5's DC gain as a follower falls to 65.998 dB at ff_hot_low, against the budget of 66 dB at every
+corner and output level, at an output of vcm + 0.3 V (0.84 V on 1.08 V). A sweep of the output
+level at ff_hot_low (scratch deck of E5 and the bias from ``ota_open``) reads 69.2 dB at 0.24 V,
+68.9 dB at vcm, 67.5 dB at vcm + 0.2 V and 66.0 dB at vcm + 0.3 V. At the top level the first
+stage's output sits only 0.01 V above the input, so the input pair keeps 0.15 V of Vds, and the
+output PMOS keeps 0.24 V. It is the input range of an NMOS pair with diode PMOS loads on the low
+supply at fast and hot. The miss lies beyond the swing that the output needs on 1.08 V (a 200 mV
+step and about 330 mVpp in band), and a change to E5's loads would move its phase margin, which is
+least at this corner (67.9 deg). It is kept as an open item.

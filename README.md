@@ -63,8 +63,9 @@ the KLayout Python module (`$PYTHON_EXE`, default python3), and
 `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of
 the specification; only its last line SIGNOFF PASS means signed off.
 
-    make step    # the typical step run: the whole filter on transistors at tt (over two hours)
-    make test    # the tests: pytest, then signoff run on each configuration in signoff/
+    make step       # the typical step run: the whole filter on transistors at tt (over two hours)
+    make test       # the tests: pytest, then signoff run on each configuration in signoff/
+    make crossings  # each block's shortest bench at the four crossings of the ranges, outside CI (about an hour, two runs at once)
 
 `.ci/run` installs what a fresh machine lacks and runs `make test`.
 
