@@ -585,3 +585,69 @@ Failures met while drawing it, each with its cause and fix:
 - A configuration of kind analog refuses a bench that holds a cell without layout ("has no
   layout yet"), and the stages around E1 are not drawn. ``e1_loop`` there takes them from their
   xschem netlists (option ``--schematic``) and holds only the extracted slice.
+
+Mismatch draws in the kit
+-------------------------
+
+The kit keeps its mismatch in library sections of their own. The plain sections of the MOS and
+capacitor corner libraries (``mos_tt``, ``cap_typ`` and their corners) draw nothing: the plain
+sg13_lv models pass a zero threshold shift, and the plain cap_cmim has ``mm_ok = 0`` and a fixed
+scale of 1. The ``_mismatch`` sections (``mos_tt_mismatch``, ``cap_typ_mismatch``) load models in
+which every sg13_lv instance draws a threshold shift, a mobility factor and small shifts of W and
+L, and every cap_cmim instance draws a scale factor, unless the instance sets ``mm_ok = 0``. The
+threshold shift has a sigma of 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over the square root of
+m W L, and the capacitor's scale 1% over the square root of its area in um2. No netlist of the
+project sets ``mm_ok``.
+
+With ``--samples`` or a row's ``samples``, signoff heads each sample's deck, and the
+``$SIGNOFF_HEADER`` of a command bench, with the ``_mismatch`` sections of every device library and
+a seed of its own (``.option seed``, 1 to N for the default draw, which ``signoff run`` uses).
+Without samples the header takes the plain sections. signoff therefore serves mismatch for both
+device types, and no tool row is needed. The extraction of the E1 slice keeps each transistor
+finger and each capacitor, dummies included, as its own instance, so every finger and every unit
+draws on its own.
+
+A scratch deck (not kept) with two cap_cmim of 10 um by 10 um, two diode-connected sg13_lv_nmos
+and one sg13_lv_pmos of 10 um / 1 um at 1 uA was run through ``signoff sim`` at tt, and read the
+capacitance from an ac current at 1 MHz and Vgs from an operating point:
+
+=======================  =========  =========  ==========  ==========  ==========
+run                      C1         C2         Vgs N1      Vgs N2      Vgs P
+=======================  =========  =========  ==========  ==========  ==========
+no samples               151.60 fF  151.60 fF  180.69 mV   180.69 mV   358.65 mV
+sample 1                 151.43 fF  151.77 fF  179.81 mV   179.50 mV   358.99 mV
+sample 2                 151.49 fF  151.75 fF  178.72 mV   179.72 mV   358.79 mV
+sample 3                 151.36 fF  151.59 fF  182.39 mV   180.64 mV   359.93 mV
+sigma of 20 samples      0.13 fF    0.12 fF    1.29 mV     1.28 mV     0.68 mV
+sigma from the kit       0.15 fF    0.15 fF    1.23 mV     1.23 mV     0.70 mV
+=======================  =========  =========  ==========  ==========  ==========
+
+Every device type differs between samples and between two instances of one sample, and the
+spread agrees with the kit's figures within what 20 samples resolve. A seed repeats its draw:
+seed 11 gave the same three capacitances in two separate runs.
+
+E1 offset forced on the auto-zeroed summing node
+------------------------------------------------
+
+To show that CI4_1 to CI4_4 no longer carry E1's offset, a scratch run placed a 2 mV source in
+series with E1's non-inverting input (the four fingers on vcm, in a copy of the run's netlist,
+not kept) and ran ``sections`` at tt on the extracted E1 slice. The figures without the source
+come from ``signoff sim`` of ``sections`` at tt on the same tree, and agree with the offset
+estimate row. Frame 2 after reset reads:
+
+=============================  ============  =============  =========
+figure                         without       with 2 mV      change
+=============================  ============  =============  =========
+P0                             -1.149 mV     -3.132 mV      -1.983 mV
+sum of the four residuals      -7.493 mV     -7.389 mV      +0.104 mV
+sum of the four kicks          +4.358 mV     +4.313 mV      -0.045 mV
+dc offset estimate             +1.984 mV     -0.057 mV      -2.041 mV
+=============================  ============  =============  =========
+
+With CI4 reset to vcm the estimate would have moved 9.6 times the forced offset, 19.2 mV. It
+moved 2.04 mV, 1.02 times. The residuals and kicks, which hold the charge that CI4 passes to C1,
+moved by 0.10 mV and 0.05 mV. The rest is P0, which the bench reads as E1's output against vcm,
+so it holds E1's own offset once. E3 takes its zero from E1's output while E1 is in unity gain in
+T, so that share is expected to cancel at vout. This was not run on the step bench. Note that the
+estimate therefore counts each sample's E1 offset once, which makes a mismatch row on it
+pessimistic by that offset.
