@@ -651,3 +651,38 @@ so it holds E1's own offset once. E3 takes its zero from E1's output while E1 is
 T, so that share is expected to cancel at vout. This was not run on the step bench. Note that the
 estimate therefore counts each sample's E1 offset once, which makes a mismatch row on it
 pessimistic by that offset.
+
+Fixed-seed mismatch at tt
+-------------------------
+
+Two rows of the project's configuration hold the offset after reset and E1's loop margin in
+eight mismatch samples at tt (``offset_mismatch`` and ``e1_margin_mismatch``). Both benches ran
+through ``signoff sim`` with ``--samples 8`` and the default seeds 1 to 8, which ``signoff run``
+uses, on the extracted E1 slice with the other blocks from their schematics. Every figure below is
+the frame-2 value of ``sections`` or the least margin of ``e1_loop`` over its six phase
+configurations. Sigma is the sample standard deviation.
+
+==================================  =========  =========  =========  =========  =============
+figure                              min        max        mean       sigma      no mismatch
+==================================  =========  =========  =========  =========  =============
+dc offset estimate                  +1.58 mV   +3.63 mV   +2.52 mV   0.71 mV    +1.98 mV
+P0                                  -1.56 mV   +0.29 mV   -0.67 mV   0.67 mV    -1.15 mV
+estimate less P0                    +3.11 mV   +3.34 mV   +3.19 mV   0.07 mV    +3.13 mV
+E1 loop, least phase margin         67.55 deg  69.27 deg  68.64 deg  0.61 deg   68.46 deg
+==================================  =========  =========  =========  =========  =============
+
+Every sample misses the 1 mV of ``offset_mismatch``, and the row stays open. The spread of the
+estimate is nearly all P0, which holds E1's own offset once (section E1 offset forced on the
+auto-zeroed summing node), and its sigma of 0.67 mV is below the 1.2 mV that the design review
+estimated for E1's offset (finding R2). The charge that the residuals and kicks carry (the
+estimate less P0) moves by only 0.07 mV, so the mismatch of the switches and capacitors adds
+little. The miss is the systematic charge of the offset estimate row.
+
+The least margin lies in the T reset configuration in every sample and holds 55 deg by more than
+12 deg, so ``e1_margin_mismatch`` is met. The row was added to the configuration after this run
+had started, so its verdict was read from the run's figures and has not yet been printed by
+signoff.
+
+Each sample of ``sections`` took 13 to 18 minutes on one core with the machine loaded, and the
+eight samples with the run without mismatch took 71 minutes on two cores. Each sample of
+``e1_loop`` took about 3 minutes.

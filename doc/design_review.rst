@@ -53,7 +53,8 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - CIN's summing plate is reset to E1's own summing node in T (auto-zero); the rest, through
        CI4, is bounded to 0.1 mV equivalent, with the summing-node plates opening first.
      - ``step_drift`` (zero-step run of ``step``, make target ``step-drift``), result in the design
-       notes; both step rows.
+       notes; both step rows; ``offset_mismatch``, the offset after reset in eight fixed-seed
+       mismatch samples of ``sections`` at tt, open.
    * - L2
      - Noise must be budgeted at the hot corner.
      - major
@@ -107,8 +108,9 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - blocker
      - CI4 is split into CI4_1 to CI4_4, each auto-zeroed on E1's summing node in ticks 1 to 3 of
        T and floating until its own phase, with no reset to vcm.
-     - ``sections`` residuals; the noise bench, whose 1/f term through CI4 is gone; the mismatch
-       row of the offset after reset is an open item.
+     - ``sections`` residuals; the forced-offset run of ``sections`` in the design notes; the noise
+       bench, whose 1/f term through CI4 is gone; ``offset_mismatch`` (eight fixed-seed mismatch
+       samples of ``sections`` at tt, open).
    * - R3
      - The step error was the drift of the summing-node charge after reset (4.1 mV at tt with zero
        input).
