@@ -844,3 +844,31 @@ signoff.
 Each sample of ``sections`` took 13 to 18 minutes on one core with the machine loaded, and the
 eight samples with the run without mismatch took 71 minutes on two cores. Each sample of
 ``e1_loop`` took about 3 minutes.
+
+Step runs of the present design
+-------------------------------
+
+The present design (CI4 auto-zeroed, switches without dummies, the OTAs of the noise redesign,
+the drawn slice with its bus switches in 20 um fingers) ran the whole step bench for the first
+time at reltol 1e-4 (``signoff sim`` of ``step`` and ``step_negative``, four runs at once, one a
+corner, extracted E1 slice):
+
+==================  ==========  ==========  ==========  =============
+figure              tt          ss_cold     ff_hot      wall time
+==================  ==========  ==========  ==========  =============
+error_pct, up       8.08%       7.64%       14.59%      81 to 80 min
+error_pct, down     -           8.95%       -           78 min
+offset before step  -1.21 mV    -0.48 mV    -5.15 mV
+idd_ua              105.1 uA    77.1 uA     146.5 uA
+==================  ==========  ==========  ==========  =============
+
+Every corner misses the 2% rows by the same shape. Up to frame 30 the measured output of frame k
+is within about 1% of the ideal output of frame k + 1 (at tt 65.3 mV against 64.5 mV at frame 18,
+144.7 mV against 143.2 mV at frame 24), and after the peak it falls short (187.4 mV against
+203.5 mV at frame 45). A run of ``sections`` with the 200 mV step (scratch, tt, schematic slice)
+found E1's charge equation satisfied in every section with the step present, to within the
+residuals of the zero-input run (-0.02 mV to -1.6 mV), so E1's own coefficients hold and the
+summing-node offset accounts for a few millivolts only. The remaining suspects are the
+second-difference path through E2, E4 and CI4, whose gain the residual takes from the measured
+E4 output and so cannot check, and the timing of the input and hold in the frame. The cause is
+not yet found, and the step rows stay open with these figures. ``supply_current`` is met at tt.

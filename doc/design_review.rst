@@ -116,9 +116,11 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
        input).
      - major
      - The auto-zero of R2, and summing-node switches whose NMOS and PMOS opening charges cancel
-       (R5).
-     - ``sections`` dc offset estimate at every corner, a row of the project's configuration; the
-       zero-step run ``step_drift`` (make target).
+       (R5). Their off-state leakage into E1's summing node (148 pA at ff_hot) remains, and its
+       compensation by held-off NMOS is open.
+     - ``sections`` dc offset estimate at every corner, a row of the project's configuration
+       (open at tt and ff_hot); the step rows, which now run whole at every corner (open); the
+       zero-step run ``step_drift`` (make target, not run on the present design).
    * - R4
      - The OTAs' noise was four times its budget, because a Miller OTA sampled at the end of a
        phase leaves about kT (1 + n) / (beta Cc) whatever its current.
@@ -178,8 +180,10 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
    * - V4
      - reltol 1e-4 against the CPU budget.
      - major
-     - Accuracy first; CI may take up to 60 minutes.
-     - Step run times recorded in the design notes.
+     - Accuracy first. trtol restored from the 1 that the sequencer's XSPICE devices impose, and
+       the bus switches drawn in 20 um fingers; about 50 s a frame, so CI takes over 60 minutes.
+     - Seconds a frame of short ``step`` runs and the times of whole runs at every corner, in the
+       design notes (open as ``step_cpu_time``).
    * - V5
      - E1's feedback factor was misstated as 0.22 to 0.086.
      - minor
