@@ -710,6 +710,9 @@ e1_settle  settle_us, worst phase          6 max           3.34     3.17        
 sections   dc_offset_frame2_mv             -1 to +1        +0.38    +1.40         +0.48        +16.3   +13.66      +13.69
 =========  ==============================  ==============  =======  ============  ===========  ======  ==========  ==========
 
+The ``e1_settle`` figures of this table were read against the end of the phase, before the bench
+read settling against the final value (section E1 settling against the final value).
+
 Every locked row holds at every crossing. Two crossings set a new least margin, both at
 ff_hot_low: E1's loop reads 65.3 deg in T with the reset closed against 66.8 deg at ff_hot, and
 the E5 follower 67.9 deg against 69.3 deg. At ss_cold_bcs the least amplifier margin (E5 again)
