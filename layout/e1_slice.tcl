@@ -296,20 +296,51 @@ foreach module $modules {
             rect $layer [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]
         }
     }
-    lappend placed [list $cell [lmap pin $pins {list [lindex $pin 0] [expr {[lindex $pin 1] + $dx}] [expr {[lindex $pin 2] + $dy}]}]]
+    lappend placed [list $cell [lmap pin $pins {list [lindex $pin 0] [expr {[lindex $pin 1] + $dx}] [expr {[lindex $pin 2] + $dy}]}] $x]
     set row_top [expr {max($row_top, $y1 + $dy)}]
     set x [expr {$x + $x1 - $x0 + 1.5}]
 }
 set row_width $x
 
+# summing-side nets are the summing plates of the matched capacitors
+set summing_node summing
+set units {}
+foreach capacitor $matched {dict incr units [lindex $capacitor 2]}
+set floating [lsort -command {apply {{a b} {expr {[dict get $::units $a] - [dict get $::units $b]}}}} [dict keys $units]]
+set floating [concat $summing_node [lsearch -all -inline -not -exact $floating $summing_node]]
+
 # straps above each device, then one pin of each net rises to the channel
+set bus_y -2.0
+set west_x -1.0
 set straps 0
 set rising {}
+set lifting {}
+set lowering {}
 foreach module $placed {
     set nets {}
     foreach pin [lindex $module 1] {dict lappend nets [lindex $pin 0] [lrange $pin 1 2]}
     set level 0
+    set crest [tcl::mathfunc::max {*}[lmap pin [lindex $module 1] {lindex $pin 2}]]
     dict for {net spots} $nets {
+        if {$net eq $summing_node} {
+            if {[llength $spots] == 1} {
+                lappend lowering [lindex $spots 0]
+                continue
+            }
+
+            # gates of the input pair: strapped where they are, then down beside the module
+            set y [lindex $spots 0 1]
+            set x [expr {[lindex $module 2] - 0.75}]
+            set xs [lsort -real [lmap spot $spots {lindex $spot 0}]]
+            horizontal m3 $y [expr {$x - 0.15}] [expr {[lindex $xs end] + 0.15}]
+            foreach spot $spots {
+                via via2 {*}$spot
+                vertical m2 [lindex $spot 0] [expr {[lindex $spot 1] - 0.375}] [expr {[lindex $spot 1] + 0.375}]
+            }
+            via via2 $x $y
+            lappend lowering [list $x $y]
+            continue
+        }
         if {[llength $spots] > 1} {
             set y [expr {$row_top + 0.8 + $level * $pitch}]
             set xs [lsort -real [lmap spot $spots {lindex $spot 0}]]
@@ -320,22 +351,33 @@ foreach module $placed {
             }
             incr level
         }
-        lappend rising [list $net [lindex $spots 0 0] [lindex $spots 0 1] m2]
+        if {$net in $floating} {
+            lappend lifting [list $net {*}[lindex $spots 0] [expr {$crest + 0.5}]]
+        } else {
+            lappend rising [list $net {*}[lindex $spots 0]]
+        }
     }
     set straps [expr {max($straps, $level)}]
 }
 set channel_bottom [expr {$row_top + 0.8 + $straps * $pitch + 0.5}]
 
-proc gap {rows} {
-    global pitch
-    return [expr {3.9 + $pitch * (2 * $rows - 1)}]
+# summing bus under the device row
+foreach spot $lowering {
+    lassign $spot x y
+    vertical m2 $x $bus_y [expr {$y + 0.15}]
+    via via2 $x $bus_y
 }
+set xs [lsort -real [lmap spot $lowering {lindex $spot 0}]]
+horizontal m3 $bus_y [expr {$west_x - 0.15}] [expr {[lindex $xs end] + 0.15}]
+via via2 $west_x $bus_y
+lappend lifting [list $summing_node $west_x $bus_y $bus_y]
 
+# the array keeps the shape it had with two wires a row in each gap
 lassign [cap_cell {*}$unit] - plate_x plate_y
 set count [llength $matched]
 for {set rows 1} {$rows <= $count} {incr rows} {
     set columns [expr {($count + $rows - 1) / $rows}]
-    if {($columns + 2) * ($plate_x + [gap [expr {$rows + 2}]]) < 0.8 * $row_width} break
+    if {($columns + 2) * ($plate_x + 3.9 + $pitch * (2 * $rows + 3)) < 0.8 * $row_width} break
 }
 
 # one ring of dummy units around the array; spare inner places are dummies too
@@ -356,23 +398,41 @@ for {set column 0} {$column < $columns + 2} {incr column} {
 }
 foreach capacitor $single {lappend columns_of_caps [list [lrange $capacitor 0 3]]}
 
-# channel: one track a net, nets of the capacitors nearest the array
-set nets {}
+# channel, from the devices up: the summing-side tracks on Metal4, each between two vss
+# tracks over a vss Metal3 floor, then the other nets on Metal3 under a vss Metal4 roof.
+# Every wire that crosses the other group does so on the far side of the floor or the roof.
+set side_pitch 0.5
+set side_base [expr {$channel_bottom + 0.3}]
+set index 0
+foreach net $floating {
+    set track($net) [expr {$side_base + (2 * $index + 1) * $side_pitch}]
+    incr index
+}
+set side_top [expr {$side_base + 2 * [llength $floating] * $side_pitch}]
+
+set nets {vss}
 foreach stack $columns_of_caps {
     foreach capacitor $stack {lappend nets {*}[lrange $capacitor 2 3]}
 }
 foreach pin $rising {lappend nets [lindex $pin 0]}
 set order {}
-foreach net $nets {if {$net ni $order} {lappend order $net}}
-set tracks [llength $order]
-set channel_top [expr {$channel_bottom + ($tracks - 1) * $pitch}]
-for {set i 0} {$i < $tracks} {incr i} {set track([lindex $order $i]) [expr {$channel_top - $i * $pitch}]}
+foreach net $nets {if {$net ni $order && $net ni $floating} {lappend order $net}}
+# wide Metal3 and Metal4 keep 0.6 um from any long line
+set moving_base [expr {$side_top + 0.8}]
+set track(vss) $moving_base
+for {set i 1} {$i < [llength $order]} {incr i} {set track([lindex $order $i]) [expr {$moving_base + 0.35 + $i * $pitch}]}
+set channel_top [expr {$moving_base + 0.35 + ([llength $order] - 1) * $pitch}]
+set roof_top [expr {$channel_top + 0.45}]
 
-# capacitor columns, each unit routed down its own two wires in the gap on its left
-# The wires of higher rows lie further from the plates, so that no jog on Metal4 crosses a wire.
+
+# capacitor columns, each unit routed on Metal5 down its own wires in the gap on its left:
+# bottom plate, vss, top plate, vss. The wires of higher rows lie further from the plates,
+# so that no jog crosses a wire, and the vss wires run on down over the summing-side tracks.
+set drop_pitch 0.5
 set x 0.0
-set base [expr {$channel_top + 1.0}]
+set base [expr {$roof_top + 1.0}]
 set falling {}
+set fences {}
 foreach stack $columns_of_caps {
     set rows_here [llength $stack]
     set height 0.0
@@ -382,7 +442,7 @@ foreach stack $columns_of_caps {
         set height [expr {max($height, $h + 1.5)}]
         set width [expr {max($width, $w)}]
     }
-    set edge [expr {$x + [gap $rows_here]}]
+    set edge [expr {$x + 3.9 + $drop_pitch * (4 * $rows_here - 1)}]
     set xc [on_grid [expr {$edge + $width / 2}]]
     set row 0
     foreach capacitor $stack {
@@ -394,47 +454,125 @@ foreach stack $columns_of_caps {
         set plate [expr {$xc - $pw / 2}]
         set top_y [expr {$yc + 1.5}]
         set bottom_y [expr {$yc - 1.5}]
-        set top_x [expr {$edge - 3.0 - $pitch * (2 * $row + 1)}]
-        set bottom_x [expr {$edge - 3.0 - $pitch * 2 * $row}]
+        set slot [expr {$edge - 3.0 - $drop_pitch * 4 * $row}]
+        set bottom_x $slot
+        set top_x [expr {$slot - 2 * $drop_pitch}]
 
-        # top plate: TopMetal1 tab, TopVia1 and Via4 beside the plate
+        # top plate: TopMetal1 tab and TopVia1 beside the plate, then Metal5
         rect m6 [expr {$plate - 1.64}] [expr {$top_y - 0.82}] [expr {$plate + 1.5}] [expr {$top_y + 0.82}]
         rect m5 [expr {$plate - 1.72}] [expr {$top_y - 0.31}] [expr {$plate - 0.6}] [expr {$top_y + 0.31}]
         rect via5 [expr {$plate - 1.22}] [expr {$top_y - 0.31}] [expr {$plate - 0.6}] [expr {$top_y + 0.31}]
-        via via4 [expr {$plate - 1.52}] $top_y
-        horizontal m4 $top_y [expr {$top_x - 0.1}] [expr {$plate - 1.37}]
-        lappend falling [list $top $top_x [expr {$top_y + 0.1}] m4]
+        horizontal m5 $top_y [expr {$top_x - 0.1}] [expr {$plate - 1.0}]
+        lappend falling [list $top $top_x [expr {$top_y + 0.1}]]
 
-        # bottom plate: Via4 under its own edge
-        via via4 [expr {$plate + 0.3}] $bottom_y
-        horizontal m4 $bottom_y [expr {$bottom_x - 0.1}] [expr {$plate + 0.45}]
-        lappend falling [list $bottom $bottom_x [expr {$bottom_y + 0.1}] m4]
+        # bottom plate: Metal5 straight out of its own edge
+        horizontal m5 $bottom_y [expr {$bottom_x - 0.1}] [expr {$plate + 0.3}]
+        lappend falling [list $bottom $bottom_x [expr {$bottom_y + 0.1}]]
+
+        lappend fences [list [expr {$slot - $drop_pitch}] [expr {$top_y - 0.5}]]
+        lappend fences [list [expr {$slot - 3 * $drop_pitch}] [expr {$top_y + 0.5}]]
         incr row
     }
     set x [expr {$edge + $width}]
 }
 
-# tracks, risers from the devices and drops from the capacitors
+# risers from the devices, with the summing-side ones stepped clear of their gate pin
 foreach pin $rising {
     lassign $pin net x y
     vertical m2 $x $y [expr {$track($net) + 0.15}]
     via via2 $x $track($net)
     lappend reach($net) $x
 }
-foreach pin $falling {
-    lassign $pin net x y
-    vertical m4 $x $y [expr {$track($net) - 0.15}]
+set floor_holes {}
+set roof_holes {}
+foreach pin $lifting {
+    lassign $pin net x y step
+    if {$net ne $summing_node} {
+        vertical m2 $x $y [expr {$step + 0.1}]
+        via via2 $x $step
+        set x [expr {$x + 1.0}]
+        horizontal m3 $step [expr {$x - 1.15}] [expr {$x + 0.15}]
+        via via2 $x $step
+        set y $step
+    }
+    vertical m2 $x $y [expr {$track($net) + 0.15}]
+    via via2 $x $track($net)
     via via3 $x $track($net)
     lappend reach($net) $x
-}
-foreach net $order {
-    set xs [lsort -real $reach($net)]
-    set west [expr {[lindex $xs 0] - 0.65}]
-    horizontal m3 $track($net) $west [expr {max([lindex $xs end] + 0.15, $west + 2.0)}]
-    set span($net) $west
+    lappend floor_holes [list $x $track($net)]
 }
 
-# ports on the tracks, in the schematic's order
+# drops from the capacitors
+foreach pin $falling {
+    lassign $pin net x y
+    if {$net eq "vss"} {
+        vertical m5 $x $y [expr {$roof_top - 0.45}]
+        via via4 $x [expr {$roof_top - 0.3}]
+        continue
+    }
+    vertical m5 $x $y [expr {$track($net) - 0.15}]
+    via via4 $x $track($net)
+    if {$net ni $floating} {
+        via via3 $x $track($net)
+        lappend roof_holes [list $x $track($net)]
+    }
+    lappend reach($net) $x
+}
+foreach fence $fences {
+    lassign $fence x y
+    vertical m5 $x $y [expr {$side_base - 0.15}]
+    via via4 $x $side_base
+}
+
+# tracks
+set west $west_x
+set east $west_x
+foreach net [concat $floating $order] {
+    set xs [lsort -real $reach($net)]
+    set start [expr {[lindex $xs 0] - 0.65}]
+    set end [expr {max([lindex $xs end] + 0.15, $start + 2.0)}]
+    horizontal [expr {$net in $floating ? "m4" : "m3"}] $track($net) $start $end
+    set span($net) $start
+    set west [expr {min($west, $start)}]
+    set east [expr {max($east, $end)}]
+}
+set west [expr {$west - 0.5}]
+set east [expr {$east + 0.5}]
+
+# vss between the summing-side tracks, and the floor and roof around them
+for {set i 0} {$i <= [llength $floating]} {incr i} {
+    set y [expr {$side_base + 2 * $i * $side_pitch}]
+    horizontal m4 $y $west $east
+    foreach x [list [expr {$west + 0.3}] [expr {$east - 0.3}]] {via via3 $x $y}
+}
+# the pads in the holes are drawn again after the holes are cut, large enough for the minimum area
+proc plane {layer x0 y0 x1 y1 holes half_w half_h} {
+    rect $layer $x0 $y0 $x1 $y1
+    foreach hole $holes {
+        lassign $hole x y
+        box values [on_grid [expr {$x - $half_w}]]um [on_grid [expr {$y - $half_h}]]um [on_grid [expr {$x + $half_w}]]um [on_grid [expr {$y + $half_h}]]um
+        erase $layer
+    }
+}
+plane m3 $west [expr {$side_base - 0.45}] $east [expr {$moving_base + 0.1}] $floor_holes 0.55 0.45
+plane m4 $west [expr {$side_top + 0.7}] $east $roof_top $roof_holes 0.5 0.5
+foreach hole $floor_holes {
+    lassign $hole x y
+    via via2 $x $y
+    via via3 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+}
+foreach hole $roof_holes {
+    lassign $hole x y
+    via via3 $x $y
+    via via4 $x $y
+    rect m4 [expr {$x - 0.225}] [expr {$y - 0.175}] [expr {$x + 0.225}] [expr {$y + 0.175}]
+}
+foreach x [list [expr {$west + 0.3}] [expr {$east - 0.3}]] {via via3 $x $moving_base}
+
+# ports on the tracks, in the schematic's order; the summing node's is on its bus
+set track($summing_node) $bus_y
+set span($summing_node) [expr {$west_x - 0.15}]
 set number 0
 foreach port $ports(e1_slice) {
     if {![info exists track($port)]} {fail "the port $port has no track"}
