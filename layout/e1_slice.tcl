@@ -311,12 +311,12 @@ set floating [concat $summing_node [lsearch -all -inline -not -exact $floating $
 
 # straps above each device, then one pin of each net rises to the channel
 set bus_y -2.0
-set west_x -1.0
 set straps 0
 set rising {}
 set lifting {}
 set lowering {}
-foreach module $placed {
+set lefts [concat [lrange [lmap module $placed {lindex $module 2}] 1 end] $row_width]
+foreach module $placed right $lefts {
     set nets {}
     foreach pin [lindex $module 1] {dict lappend nets [lindex $pin 0] [lrange $pin 1 2]}
     set level 0
@@ -328,17 +328,18 @@ foreach module $placed {
                 continue
             }
 
-            # gates of the input pair: strapped where they are, then down beside the module
+            # gates of the input pair: strapped where they are, then up and down beside the module
             set y [lindex $spots 0 1]
-            set x [expr {[lindex $module 2] - 0.75}]
+            set x [expr {$right - 0.75}]
             set xs [lsort -real [lmap spot $spots {lindex $spot 0}]]
-            horizontal m3 $y [expr {$x - 0.15}] [expr {[lindex $xs end] + 0.15}]
+            horizontal m3 $y [expr {[lindex $xs 0] - 0.15}] [expr {$x + 0.15}]
             foreach spot $spots {
                 via via2 {*}$spot
                 vertical m2 [lindex $spot 0] [expr {[lindex $spot 1] - 0.375}] [expr {[lindex $spot 1] + 0.375}]
             }
             via via2 $x $y
             lappend lowering [list $x $y]
+            lappend lifting [list $net $x $y $y]
             continue
         }
         if {[llength $spots] > 1} {
@@ -368,9 +369,8 @@ foreach spot $lowering {
     via via2 $x $bus_y
 }
 set xs [lsort -real [lmap spot $lowering {lindex $spot 0}]]
-horizontal m3 $bus_y [expr {$west_x - 0.15}] [expr {[lindex $xs end] + 0.15}]
-via via2 $west_x $bus_y
-lappend lifting [list $summing_node $west_x $bus_y $bus_y]
+set bus_west [expr {[lindex $xs 0] - 0.15}]
+horizontal m3 $bus_y $bus_west [expr {[lindex $xs end] + 0.15}]
 
 # the array keeps the shape it had with two wires a row in each gap
 lassign [cap_cell {*}$unit] - plate_x plate_y
@@ -433,13 +433,14 @@ set x 0.0
 set base [expr {$roof_top + 1.0}]
 set falling {}
 set fences {}
+set spans {}
 foreach stack $columns_of_caps {
     set rows_here [llength $stack]
     set height 0.0
     set width 0.0
     foreach capacitor $stack {
         lassign [cap_cell {*}[lrange $capacitor 0 1]] - w h
-        set height [expr {max($height, $h + 1.5)}]
+        set height [expr {max($height, $h + 3.4)}]
         set width [expr {max($width, $w)}]
     }
     set edge [expr {$x + 3.9 + $drop_pitch * (4 * $rows_here - 1)}]
@@ -474,6 +475,19 @@ foreach stack $columns_of_caps {
         incr row
     }
     set x [expr {$edge + $width}]
+    lappend spans [list $edge $x $height $rows_here]
+}
+
+# vss TopMetal1 between the rows of the array, joined to the dummy columns' top plates.
+# The rows stand 3.4 um apart so that the strip keeps TopMetal1's spacing to the plates.
+lassign [lindex $spans 0] left - height rows_here
+set right [lindex $spans [expr {$columns + 1}] 1]
+for {set row 1} {$row < $rows_here} {incr row} {
+    set y [expr {$base + $row * $height}]
+    rect m6 $left [expr {$y - 0.82}] $right [expr {$y + 0.82}]
+    foreach x [list [expr {$left + 2.0}] [expr {$right - 6.0}]] {
+        rect m6 $x [expr {$y - 4.0}] [expr {$x + 4.0}] [expr {$y + 4.0}]
+    }
 }
 
 # risers from the devices, with the summing-side ones stepped clear of their gate pin
@@ -525,8 +539,8 @@ foreach fence $fences {
 }
 
 # tracks
-set west $west_x
-set east $west_x
+set west [lindex $reach(vss) 0]
+set east $west
 foreach net [concat $floating $order] {
     set xs [lsort -real $reach($net)]
     set start [expr {[lindex $xs 0] - 0.65}]
@@ -572,7 +586,7 @@ foreach x [list [expr {$west + 0.3}] [expr {$east - 0.3}]] {via via3 $x $moving_
 
 # ports on the tracks, in the schematic's order; the summing node's is on its bus
 set track($summing_node) $bus_y
-set span($summing_node) [expr {$west_x - 0.15}]
+set span($summing_node) $bus_west
 set number 0
 foreach port $ports(e1_slice) {
     if {![info exists track($port)]} {fail "the port $port has no track"}
