@@ -875,3 +875,111 @@ summing-node offset accounts for a few millivolts only. The remaining suspects a
 second-difference path through E2, E4 and CI4, whose gain the residual takes from the measured
 E4 output and so cannot check, and the timing of the input and hold in the frame. The cause is
 not yet found, and the step rows stay open with these figures. ``supply_current`` is met at tt.
+
+Wiring parasitics of the E1 slice
+---------------------------------
+
+E1's summing-side nets are summing, cin_top, ci4_top1 to ci4_top4 and top1 to top4. All but
+summing are joined to the summing node in their own phase only and float otherwise. Any
+capacitance from one of them to a net whose voltage differs between the moments that net is
+joined and released (out, amp_out, bottom1 to bottom4, e4_out, cin_bottom, vin, the OTA's
+internal nodes, or another section's floating plate) puts charge into E1's equation, in units
+of C1 = 0.75 pF. Coupling to vss, vdd and vcm, which is decoupled, only loads the node. A parasitic in
+parallel with one of C1, CIN, CD1_1 to CD1_4 and CI4_1 to CI4_4 changes its coefficient unless
+every capacitor of the group carries the same fraction of its own value. The slice is held to
+these limits on its extracted netlist:
+
+- every coupling from a summing-side net to a moving net, other than its own capacitor's other
+  plate, below 1.5 fF (0.2% of C1), and their sum on any one summing-side net below 3 fF
+- the parasitic in parallel with each capacitor of the group below 0.2% of its value, or equal
+  in fraction across the group to within 0.2%
+
+The first routing broke both by far. The channel had one Metal3 track a net at the 0.45 um
+minimum pitch, ordered by first use, so summing lay beside out for the length of the slice and
+each top plate's track beside a bottom plate's. Each unit's two Metal4 wires also ran side by
+side down the gap to the channel. Summing coupled 96 fF to out, 12.8% of C1, and the step runs
+on that slice miss the 2% rows by 8.08% at tt (``step``, tt, extracted slice).
+
+The slice is now routed by role:
+
+- The summing node runs on a Metal3 bus under the device row. Each switch's summing contact
+  drops to it, so no summing riser crosses the channel. The input pair's summing gates are
+  strapped on Metal3 at the gate row and join the bus beside the pair, where one riser also
+  takes summing up to the channel for C1.
+- The channel holds the summing-side nets nearest the devices, on Metal4 tracks at 0.5 um
+  pitch with a vss track between every two of them, over a vss Metal3 floor. The other nets
+  follow on Metal3 tracks under a vss Metal4 roof. Device risers of the other nets pass under the
+  floor on Metal2, and the capacitor drops pass over the roof on Metal5, so no moving wire
+  crosses a summing-side track without a vss plane between them.
+- Every capacitor unit is routed on Metal5 down its own gap: bottom plate, vss, top plate and
+  vss, so each top-plate drop runs between two vss wires down to its track.
+- A vss TopMetal1 strip lies between every two rows of the array, joined to the top plates of
+  the dummy columns. Without it, the top plates of vertically neighbouring units of different
+  capacitors coupled about 1 fF across the 3.1 um between them. The rows now stand 3.4 um apart
+  instead of 1.5 um so that the strip keeps TopMetal1's spacing. The units, their places and the
+  dummy ring are unchanged.
+
+Wide Metal3 and Metal4 need 0.6 um to any long line beside them, so the floor and roof keep that
+distance to the nearest track. The pads in the holes of the floor and roof are enlarged to the
+minimum metal area.
+
+The coupling figures below are the sum of the extracted capacitors between each pair of nets
+(``signoff run`` of the E1 slice configuration, extracted slice). Part of each coupling lies inside
+the generated device cells and no routing can change it: the source and drain strips of each
+single-finger switch, and the input pair's gate to its drain and tail contacts. That part was
+taken by extracting each device cell alone with the same Magic deck and appears as "in cell".
+Coupling to a switch's own gate signals is signal-independent, so it shifts the offset but not the
+coefficients. It is listed as "gates" and left out of the wiring figure.
+
+========  =====  ===============  ====  ==============  =======  =====  =====
+net       first  first, largest   now   now, largest    in cell  gates  total
+========  =====  ===============  ====  ==============  =======  =====  =====
+summing   135.9  cin_top 14.7     2.68  xamp_tail 0.80  42.47    3.60   48.75
+cin_top   75.8   out 45.4         0.16  summing 0.11    2.94     1.83   4.92
+top1      56.8   ci4_top4 42.0    0.25  summing 0.08    2.19     1.94   4.38
+top2      62.2   bottom1 39.8     0.29  summing 0.14    6.70     1.94   8.93
+top3      48.2   bottom2 36.1     0.42  summing 0.24    9.70     1.80   11.92
+top4      37.0   bottom3 26.5     0.38  summing 0.31    11.96    1.70   14.04
+ci4_top1  79.0   cin_bottom 50.6  0.16  summing 0.07    1.43     2.06   3.65
+ci4_top2  70.8   ci4_top3 43.5    0.20  summing 0.09    1.43     2.12   3.75
+ci4_top3  104.6  ci4_top4 45.8    0.21  summing 0.07    1.43     2.18   3.82
+ci4_top4  116.8  ci4_top3 45.8    0.21  summing 0.07    1.43     2.24   3.88
+========  =====  ===============  ====  ==============  =======  =====  =====
+
+All figures are in fF. "first" and "now" are the wiring sums of each net before and after this
+change, each with its largest pair, and "total" is every coupling of the net to moving nets now.
+The parasitic in parallel with each capacitor, between its two plate nets and beside the
+cap_cmim device, is as follows (same runs):
+
+=========  ==========  =================  =================
+capacitor  value       first              now
+=========  ==========  =================  =================
+C1         750 fF      96.2 fF, 12.83%    11.14 fF, 1.48%
+CIN        750 fF      60.0 fF, 8.00%     1.89 fF, 0.25%
+CD1_1      921 fF      106.6 fF, 11.58%   3.15 fF, 0.34%
+CD1_2      3316 fF     163.0 fF, 4.91%    8.99 fF, 0.27%
+CD1_3      5150 fF     245.5 fF, 4.77%    13.34 fF, 0.26%
+CD1_4      6142 fF     268.4 fF, 4.37%    16.35 fF, 0.27%
+CI4_1      1797 fF     98.6 fF, 5.49%     5.40 fF, 0.30%
+CI4_2      1797 fF     103.3 fF, 5.75%    5.45 fF, 0.30%
+CI4_3      1797 fF     84.5 fF, 4.70%     5.33 fF, 0.30%
+CI4_4      1797 fF     57.4 fF, 3.20%     5.36 fF, 0.30%
+=========  ==========  =================  =================
+
+Most of what remains is the unit's own fringe from its top plate to the margin of its bottom
+plate, 2.20 fF a full unit (0.29%) and 1.03 fF for the 10.62 um unit of CD1_1, found by
+extracting one unit alone. Every capacitor but C1 now lies between 0.25% and 0.34%, within 0.2%
+of the others. C1 misses, because the reset switch (tgate_reset) lies across it and its own
+source and drain strips add 8.95 fF (1.19% of C1). Without them C1 would carry 0.29%. The wiring
+targets hold on every net. The couplings inside the switch cells do not: summing to top4 is
+11.96 fF inside the cells of tgate_sum, and summing to top3, top2, cin_top and top1 is 9.70,
+6.70, 2.94 and 2.19 fF. Both need narrower or split drain and source strips in the switch cells.
+
+The routing lowered the total capacitance of summing from 417 fF to 206 fF and raised the slice's
+wiring capacitance from 4.83 pF to 6.71 pF, most of it from the vss planes to the nets under and
+over them. ``e1_loop`` then reads its least margin in T with the reset closed at every corner,
+67.54 deg at tt, 75.05 deg at ss_cold and 65.50 deg at ff_hot (``signoff run`` of the E1 slice
+configuration, extracted slice), against 69.28, 75.95 and 67.63 deg before. The slice grows from
+103,180 um2 to 119,361 um2, 536.43 um by 222.51 um (``e1_slice.area_um2``, same run). DRC, LVS and the
+planted strap fault pass in the same run. The step, sections and noise benches have not been run
+on this drawing.

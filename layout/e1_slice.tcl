@@ -398,9 +398,9 @@ for {set column 0} {$column < $columns + 2} {incr column} {
 }
 foreach capacitor $single {lappend columns_of_caps [list [lrange $capacitor 0 3]]}
 
-# channel, from the devices up: the summing-side tracks on Metal4, each between two vss
-# tracks over a vss Metal3 floor, then the other nets on Metal3 under a vss Metal4 roof.
-# Every wire that crosses the other group does so on the far side of the floor or the roof.
+# channel, from the devices up: the summing-side tracks on Metal4 between vss tracks over a
+# vss Metal3 floor, then the other nets on Metal3 under a vss Metal4 roof, so that a wire of
+# one group crosses the other only beyond a vss plane
 set side_pitch 0.5
 set side_base [expr {$channel_bottom + 0.3}]
 set index 0
@@ -417,13 +417,13 @@ foreach stack $columns_of_caps {
 foreach pin $rising {lappend nets [lindex $pin 0]}
 set order {}
 foreach net $nets {if {$net ni $order && $net ni $floating} {lappend order $net}}
+
 # wide Metal3 and Metal4 keep 0.6 um from any long line
 set moving_base [expr {$side_top + 0.8}]
 set track(vss) $moving_base
 for {set i 1} {$i < [llength $order]} {incr i} {set track([lindex $order $i]) [expr {$moving_base + 0.35 + $i * $pitch}]}
 set channel_top [expr {$moving_base + 0.35 + ([llength $order] - 1) * $pitch}]
 set roof_top [expr {$channel_top + 0.45}]
-
 
 # capacitor columns, each unit routed on Metal5 down its own wires in the gap on its left:
 # bottom plate, vss, top plate, vss. The wires of higher rows lie further from the plates,
@@ -519,7 +519,7 @@ foreach pin $lifting {
 # drops from the capacitors
 foreach pin $falling {
     lassign $pin net x y
-    if {$net eq "vss"} {
+    if {$net eq $dummy_net} {
         vertical m5 $x $y [expr {$roof_top - 0.45}]
         via via4 $x [expr {$roof_top - 0.3}]
         continue
@@ -559,6 +559,7 @@ for {set i 0} {$i <= [llength $floating]} {incr i} {
     horizontal m4 $y $west $east
     foreach x [list [expr {$west + 0.3}] [expr {$east - 0.3}]] {via via3 $x $y}
 }
+
 # the pads in the holes are drawn again after the holes are cut, large enough for the minimum area
 proc plane {layer x0 y0 x1 y1 holes half_w half_h} {
     rect $layer $x0 $y0 $x1 $y1

@@ -30,9 +30,11 @@ Figures from `signoff run` and `signoff sim` on the models configuration at relt
 E1 slice simulated from its extracted layout and every other block from its schematic (xschem leaf
 cells with the hand-written SPICE above them). Nothing comes from the real-number model yet.
 `signoff/pending` lists every row that is not met, not measured or not built.
-The step runs and the ff_hot offset estimate are of the slice as drawn now, with its bus
-switches in 20 um fingers. The other figures on the extracted slice come from the earlier drawing
-in 5 um fingers, which differs in the bus switches' layout alone; CI runs every row on the present one.
+The E1 slice has since been re-routed to keep its wiring parasitics off the filter's coefficients
+(design notes, wiring parasitics of the E1 slice). Its phase margin and area are of the present
+drawing. The step runs and the ff_hot offset estimate are of the drawing before it, with its bus
+switches in 20 um fingers, and the other figures on the extracted slice come from the drawing in
+5 um fingers before that; CI runs every row on the present one.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -40,7 +42,7 @@ in 5 um fingers, which differs in the bus switches' layout alone; CI runs every 
 | step_negative (own row) | 2% of step | - | 8.95% | - | `step_negative`, extracted E1 slice |
 | supply_current | 125 uA | 105.1 uA | - | - | `step`, extracted E1 slice, whole frames after the step |
 | offset_estimate (own row) | +-1 mV | +1.98 mV | +0.38 mV | +16.2 mV | `sections`, extracted E1 slice (ff_hot from the slice in 20 um bus-switch fingers) |
-| e1_phase_margin | 55 deg | 68.5 deg | 75.2 deg | 66.8 deg | `e1_loop`, extracted E1 slice |
+| e1_phase_margin | 55 deg | 67.5 deg | 75.1 deg | 65.5 deg | `e1_loop`, extracted E1 slice (`signoff run signoff/e1_slice.toml`) |
 | e1_settling | 6 us | 3.17 us | 3.34 us | 3.18 us | `e1_settle`, extracted E1 slice, against the final value |
 | memory_leakage (own row) | 0.25 fC | 0.22 fC | 0.04 fC | 2.38 fC | `leakage`, schematic cells |
 | offset_mismatch (own row) | +-1 mV | +1.58 to +3.63 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
@@ -48,7 +50,7 @@ in 5 um fingers, which differs in the bus switches' layout alone; CI runs every 
 | amplifier_stability | 55 deg | 77.0 deg | 81.8 deg | 69.3 deg | `amps`, schematic |
 | bias_startup | 20 us | 1.67 us | 1.67 us | 1.47 us | `startup`, schematic |
 | noise (estimate) | 200 uV rms | 244 uV | 204 uV | 280 uV | `noise`, schematic |
-| e1_area (reported) | - | 103,180 um2 | | | `signoff run signoff/e1_slice.toml`, drawn layout |
+| e1_area (reported) | - | 119,361 um2 | | | `signoff run signoff/e1_slice.toml`, drawn layout |
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
 | sequencer bench, reset test, flow | | not built | | | open items |
 
