@@ -983,3 +983,42 @@ configuration, extracted slice), against 69.28, 75.95 and 67.63 deg before. The 
 103,180 um2 to 119,361 um2, 536.43 um by 222.51 um (``e1_slice.area_um2``, same run). DRC, LVS and the
 planted strap fault pass in the same run. The step, sections and noise benches have not been run
 on this drawing.
+
+Step error traced to the slice's wiring
+---------------------------------------
+
+The shape of the 8% miss pointed at a coefficient error, so a scratch bench ran the step bench's
+deck with E1's, E2's and E4's outputs saved, and read every phase's end value for the first
+frames after a 200 mV step (tt, reltol 1e-4). On the schematic slice, E1 held -199.9 mV after
+phase T, the per-phase gains of E2 and E4 came within 1.5% of b_i and CD4_i (the rest is E2's
+and E4's reset kick against the small differences of the first frames), and a least-squares fit
+of section 1 and 2 returned b and c within 2% and 0.7%. On the first drawing of the slice, E1
+held only 0.894 of the schematic value after T, while section 1 moved as if it had the full
+input. That is C1 being 12% too large in every phase: the 96 fF of wiring from summing to out
+(section Wiring parasitics of the E1 slice) lies across C1, so the input gain CIN / C1 and every
+coefficient fell by the same factor, which speeds the response up and lowers its dc gain.
+
+The whole 48-sample run of the same scratch bench on the schematic slice, with the step and
+without it, gave:
+
+=====================================  ==========
+figure (tt, schematic slice)           value
+=====================================  ==========
+step error, 48 samples                 0.514%
+step error with the zero-input run
+subtracted                             0.111%
+drift after reset, zero input          1.249 mV
+step error, 100 mV step                1.209%
+=====================================  ==========
+
+So the filter's own coefficients and timing hold, and what the schematic leaves is the drift of
+the summing-node charge after reset, an absolute error that a smaller step sees as a larger share.
+
+After the re-routing, the reset switch's own drain and source strips still lie across C1
+(8.95 fF, 1.19% of C1, while every other capacitor of E1's group carries 0.25% to 0.34%). A
+1.19% excess on C1 alone moves the ideal step response by 1.66% of the step (mapping script,
+every coefficient and the input gain scaled by 1 / 1.0119), most of the 2% limit. C1 is
+therefore drawn 22.17 um square instead of 22.305 um (``cap_c1``). On the extracted slice C1 and
+its parallel parasitic now total 752.25 fF against 752.06 fF for CIN (``signoff run`` of the E1
+slice configuration, extracted, capacitance at the nominal cap_cmim density). A schematic run
+lacks the strips, so it sees C1 1.2% low.
