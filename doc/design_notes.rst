@@ -440,8 +440,10 @@ the width, and of its 690 um the four bus switches take about 280 um.
 The figures of this section come from the first drawing, with the first-cut OTAs and the switches
 with dummies. The script takes every size from the netlists, so the slice was redrawn with the
 redesigned OTAs and the switches without dummies, and then read 123,140 um2 (``signoff run`` of
-the E1 slice configuration on a clean clone) with DRC, LVS and its row passing. Its wiring
-capacitance has not been tabled again.
+the E1 slice configuration on a clean clone) with DRC, LVS and its row passing. With the bus
+switches in 20 um fingers it read 103,180 um2, and with the held-off NMOS of section Leakage into
+E1's summing node it reads 110,156 um2 (619.28 um by 177.95 um). The picture above is of this
+last drawing. The wiring capacitance of each net has not been tabled again.
 
 Wiring capacitance. The extracted slice carries 6.3 pF of wiring capacitance in all
 (``e1_slice.wiring_fF``, same run). Every net is far over the estimated wire load that stood in
@@ -605,62 +607,156 @@ drift is the leakage of the previous section and is left to the ``memory_leakage
 Leakage into E1's summing node
 ------------------------------
 
-At ff_hot the residuals of E1's charge equation grow with the section (``sections``, schematic:
--1.8, -3.2, -4.9 and -6.4 mV), and E1's output ramps at a constant rate while it evaluates. A
+At ff_hot the residuals of E1's charge equation grew with the section (``sections``, schematic:
+-1.8, -3.2, -4.9 and -6.4 mV), and E1's output ramped at a constant rate while it evaluated. A
 probe of the floating CI4_i plates in the same run showed them drifting by only 36 uV a phase,
-about 0.09 mV at the output, so their leakage is not the cause. An operating point of every
-off switch on the summing node, both sides at vcm, gives the current out of its summing-side
-terminal (scratch deck, schematic cells):
-
-===============  ==========  ==========  ==========
-source           tt          ss_cold     ff_hot
-===============  ==========  ==========  ==========
-tgate_reset      +2.65 pA    +0.50 pA    +28.5 pA
-tgate_small      +0.88 pA    +0.17 pA    +9.5 pA
-tgate_sum1       +0.66 pA    +0.13 pA    +7.1 pA
-tgate_sum2       +1.99 pA    +0.38 pA    +21.4 pA
-tgate_sum3       +2.87 pA    +0.55 pA    +30.9 pA
-tgate_sum        +3.54 pA    +0.67 pA    +38.1 pA
-tgate_ci4 (x4)   +1.74 pA    +0.33 pA    +18.7 pA
-E1's gate        -2.42 pA    -0.94 pA    -6.57 pA
-total            +11.9 pA    +1.8 pA     +147.6 pA
-===============  ==========  ==========  ==========
-
-As in the previous section, it is gate-edge tunnelling and the PMOS well junction, and the PMOS
-side dominates. Per um of width and terminal, an off sg13_lv_nmos draws
-0.089 pA (tt), 0.011 pA (ss_cold) and 0.756 pA (ff_hot) from a node at vcm, and an off
+about 0.09 mV at the output, so their leakage was not the cause. The cause is the off switches on
+the summing node. As in the previous section, their leakage is gate-edge tunnelling and the PMOS
+well junction, and the PMOS side dominates. Per um of width and terminal, an off sg13_lv_nmos
+draws 0.089 pA (tt), 0.011 pA (ss_cold) and 0.756 pA (ff_hot) from a node at vcm, and an off
 sg13_lv_pmos delivers 0.248, 0.043 and 2.505 pA. With the PMOS 1.25 times the NMOS for zero
-opening charge, every switch pushes current into the summing node. 148 pA at ff_hot is 1.5 fC
-in the ten ticks that E1 integrates, about 2 mV at E1's output a phase, against the 0.1 mV of
-the offset budget of the architecture (section Offset), and it is the most of the offset
-estimate at ff_hot (+18.2 mV on the schematic, +16.2 mV on the extracted slice).
+opening charge, every switch pushed current into the summing node, about 150 pA in all at ff_hot.
+That is 1.5 fC in the ten ticks that E1 integrates, about 2 mV at E1's output a phase, against the
+0.1 mV of the offset budget of the architecture (section Offset).
 
-A held-off NMOS on each side of each summing-node switch, its drain and source on that side and
-its gate and bulk at vss, draws 1.51 pA/um at ff_hot and switches no charge. At 1.571 times the
-switch's NMOS width it cancels the PMOS side at ff_hot (25.14 um for ``tgate_sum`` down to
-3.14 um for ``tgate_ci4``). A prototype of this (schematic, scratch runs) gave:
+Every switch cell with a terminal on a summing node (``tgate_sum``, ``tgate_sum1`` to
+``tgate_sum3``, ``tgate_reset``, ``tgate_small`` and ``tgate_ci4``) therefore carries a held-off
+NMOS on each side, with its drain and source on that side and its gate and bulk at vss. It draws
+1.51 pA per um at ff_hot and switches no charge. At 1.571 times the switch's NMOS it nets the
+PMOS's current and the switch NMOS's own draw on that side to zero at ff_hot:
 
-==========================  ==========  ==========
-figure                      tt          ff_hot
-==========================  ==========  ==========
-summing-node total, before  +11.9 pA    +147.6 pA
-summing-node total, after   -6.4 pA     -6.8 pA
-offset estimate, before     +1.55 mV    +18.2 mV
-offset estimate, after      -0.78 mV    -4.39 mV
-==========================  ==========  ==========
+===============  ===========  ==================  =======
+cell             switch NMOS  held-off NMOS,      fingers
+                              each side
+===============  ===========  ==================  =======
+tgate_sum        16 um        25.14 um            2
+tgate_sum3       13 um        20.42 um            2
+tgate_reset      12 um        18.85 um            1
+tgate_sum2       9 um         14.14 um            1
+tgate_small      4 um         6.28 um             1
+tgate_sum1       3 um         4.71 um             1
+tgate_ci4        2 um         3.14 um             1
+===============  ===========  ==================  =======
 
-The summing node stays within a millivolt of vcm, because E1 holds it, so the voltage
-dependence that defeats this compensation on a memory plate does not arise there. What remains
-after it is mostly E1's own gate current. The same compensation on the plate side
-of the bus switches (476 um beside the 240 um and 360 um switch) moved the ff_hot estimate to
--6.1 mV, so it was dropped. An earlier held-off NMOS had been removed with the first wide
-switches because its gate current reached the summing node at tt. With the narrow switches it
-lowers the total at tt as well, from +11.9 pA to -6.4 pA.
+The two widest are drawn in two fingers, so that no finger in the slice's device row is taller
+than the 20 um fingers of the bus switches. Two fingers draw within 0.1% of the current of one
+(scratch operating point of a single device at each corner). The bus switches carry no
+compensation. On their plate side it moved the ff_hot estimate to -6.1 mV in a schematic trial,
+because the memory plates move by +-0.15 V, and the tunnelling of the held-off device rises
+steeply with the plate voltage.
 
-The compensation is not yet in the design. It changes every summing-node cell, the drawn
-slice and so every charge figure, and the step, offset and mismatch runs on the present cells
-could not be repeated on it within this change. It is listed in the open items
-(``summing_leakage``).
+With both sides of every off switch at vcm, the current into E1's summing node reads as follows
+(scratch operating point, schematic cells, in pA). E1's gate current is read here with E1 as a
+follower on its bias-cell output. At ff_hot it reads -9.08 pA, against -6.57 pA in an earlier
+scratch deck, which put the total before compensation at 147.6 pA.
+
+===============  =========  =========  =========  =========  =========  =========
+source           tt         tt         ss_cold    ss_cold    ff_hot     ff_hot
+                 before     after      before     after      before     after
+===============  =========  =========  =========  =========  =========  =========
+tgate_reset      +2.65      -0.71      +0.50      +0.07      +28.5      +0.07
+tgate_small      +0.88      -0.25      +0.17      +0.02      +9.45      -0.06
+tgate_sum1       +0.66      -0.19      +0.13      +0.02      +7.07      -0.07
+tgate_sum2       +1.99      -0.54      +0.38      +0.05      +21.4      +0.02
+tgate_sum3       +2.87      -0.78      +0.55      +0.08      +30.9      +0.10
+tgate_sum        +3.54      -0.95      +0.67      +0.10      +38.1      +0.15
+tgate_ci4 (x4)   +1.74      -0.52      +0.33      +0.04      +18.7      -0.36
+E1's gate        -2.44      -2.44      -0.76      -0.76      -9.08      -9.08
+total            +11.9      -6.4       +2.0       -0.4       +145.1     -9.2
+===============  =========  =========  =========  =========  =========  =========
+
+What remains is mostly E1's own gate current. The NMOS tunnelling falls less than the PMOS
+current from ff_hot to tt, so the switches overshoot to -3.9 pA at tt, which still leaves the node
+with half the current it had. The summing node stays within a millivolt of vcm, because E1 holds
+it, so the voltage dependence that defeats this compensation on a memory plate does not arise
+there.
+
+The offset estimate and the residuals of frame 2 read as follows (``sections``, extracted E1
+slice, reltol 1e-4, in mV). Both designs were drawn by the same script, with the bus switches
+in 20 um fingers. The design without compensation reads +2.45 mV at tt on this drawing, against
++1.98 mV on the drawing in 5 um fingers.
+
+=====================  =======  =======  =======  =======  =======  =======
+figure                 tt       tt       ss_cold  ss_cold  ff_hot   ff_hot
+                       before   after    before   after    before   after
+=====================  =======  =======  =======  =======  =======  =======
+P0                     -1.141   -1.205   -0.672   -0.772   -0.882   -1.430
+residual, section 1    -2.187   -2.295   -1.406   -1.580   -3.581   -2.884
+residual, section 2    -2.049   -1.825   -1.585   -1.658   -4.365   -1.561
+residual, section 3    -2.421   -2.072   -1.727   -1.769   -5.504   -2.054
+residual, section 4    -2.437   -1.864   -1.411   -1.367   -5.754   -1.580
+sum of the four kicks  +5.507   +6.216   +4.600   +5.171   +2.119   +5.034
+dc_offset_frame2_mv    +2.446   +0.636   +0.856   +0.431   +16.203  +1.613
+=====================  =======  =======  =======  =======  =======  =======
+
+The residuals at ff_hot no longer grow with the section. They lie between -1.6 mV and -2.9 mV,
+against -1.8 mV to -2.3 mV at tt. The row ``offset_estimate`` is met at tt and ss_cold and missed
+at ff_hot by 0.61 mV. There the first section keeps the largest residual (-2.88 mV) and the kick
+at the end of T is -0.62 mV, against +0.08 mV at tt. These have not been traced further. The
+first and second frames after reset now differ by up to 0.30 mV (tt: +0.347 mV and +0.636 mV),
+against 0.03 mV before. The tt run was repeated at reltol 1e-5 in a scratch copy of the
+configuration and read +0.614 mV, 0.022 mV from the run at 1e-4.
+
+The same run of ``sections`` at tt also took the eight fixed-seed mismatch samples of
+``offset_mismatch``. They read -1.89 mV to +1.73 mV (mean +0.45 mV, sigma 1.37 mV), five of them
+outside 1 mV. The estimate less P0 lies between +1.69 mV and +1.91 mV (sigma 0.075 mV), so the
+spread is again E1's own offset in P0, whose sigma is now 1.34 mV against 0.67 mV in the earlier
+eight samples. The cause of that larger spread has not been looked at. The ff_hot run took the
+same samples (-1.43 mV to +2.89 mV), which no row judges.
+
+The held-off devices also sit on the memory plates, and there they cut the leakage of CD1, CD2,
+CD4 and C3a by about 3.5 times at tt and by 120 to 330 times at ff_hot (``leakage``, schematic
+cells, in fC):
+
+=========  =======  =======  =======  =======  =======  =======
+group      tt       tt       ss_cold  ss_cold  ff_hot   ff_hot
+           before   after    before   after    before   after
+=========  =======  =======  =======  =======  =======  =======
+CD1        0.220    0.061    0.041    0.005    2.379    0.007
+CD2        0.221    0.061    0.042    0.007    2.380    0.009
+CD4        0.055    0.016    0.011    0.002    0.591    0.005
+CI4        0.100    0.264    0.019    0.040    0.839    1.946
+C3a        0.055    0.015    0.011    0.002    0.591    0.003
+hold       0.013    0.013    0.002    0.002    0.160    0.160
+worst      0.221    0.264    0.042    0.040    2.380    1.946
+=========  =======  =======  =======  =======  =======  =======
+
+CI4 is now worse at every corner and sets the row, so ``memory_leakage`` is now missed at tt as
+well. The CI4_i plates sit at vcm +-0.4 V while they float, where the tunnelling of the plate-side
+device no longer balances the switch. A scratch run of ``leakage`` with the plate-side device
+taken out of ``tgate_ci4`` brought CI4 back to 0.100 fC at tt, 0.019 fC at ss_cold and 0.839 fC at
+ff_hot, with every other group unchanged. That variant was not drawn or run on the other benches.
+
+The added junction and overlap capacitance costs E1 about 2 deg of margin and up to 0.19 us of
+settling, and both rows keep their margin (extracted E1 slice, ``e1_loop`` and ``e1_settle``):
+
+===================================  ========  ========  ========  ========
+figure                               ss_cold   ss_cold   ff_hot    ff_hot
+                                     before    after     before    after
+===================================  ========  ========  ========  ========
+least margin (T, reset closed), deg  75.95     73.77     67.63     65.80
+margin in T1, deg                    87.50     83.75     72.71     71.72
+settling, worst phase, us            3.348     3.463     3.181     3.189
+settling in T1, us                   2.949     3.137     1.629     1.780
+drift in T, mV/us                    -0.0014   +0.0004   -0.200    -0.056
+drift in T1, mV/us                   +0.0005   +0.0035   -0.110    +0.129
+===================================  ========  ========  ========  ========
+
+The worst settling lies in T2 at ss_cold and in T4 at ff_hot, before and after. At tt the least
+margin is 67.52 deg, in T with the reset closed (``signoff run`` of the E1 slice configuration),
+and the worst settling is 3.173 us, in T4 (``e1_settle``).
+
+The drift in the T1 hold at ff_hot changed sign and now comes through the stages beyond E1.
+E4's output ramps at -0.129 mV/us and E2's at +0.024 mV/us in the hold, against +0.036 mV/us and
+-0.005 mV/us before (a copy of the ``e1_settle`` deck of T1 at ff_hot that also saves E2's and
+E4's nodes). Their summing-node switches carry the same compensation, which leaves mainly the
+OTAs' own gate currents on those nodes. Those currents were not measured.
+
+The extraction of the drawn slice now holds 265 MOS devices against 241. The slice is 619.28 um
+by 177.95 um, 110,156 um2 (``e1_slice.area_um2``), and carries 5.03 pF of wiring capacitance
+(``e1_slice.wiring_fF``). The device row is wider, so the capacitor array is again 3 rows by 13
+columns. The slice passes DRC, LVS and its loop row (``signoff run`` of the E1 slice
+configuration). The step runs have not been repeated on the compensated cells.
 
 Crossings of the ranges
 -----------------------
@@ -875,3 +971,5 @@ summing-node offset accounts for a few millivolts only. The remaining suspects a
 second-difference path through E2, E4 and CI4, whose gain the residual takes from the measured
 E4 output and so cannot check, and the timing of the input and hold in the frame. The cause is
 not yet found, and the step rows stay open with these figures. ``supply_current`` is met at tt.
+These runs were made before the summing-node switches were compensated (section Leakage into E1's
+summing node) and have not been repeated since.

@@ -116,10 +116,10 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
        input).
      - major
      - The auto-zero of R2, and summing-node switches whose NMOS and PMOS opening charges cancel
-       (R5). Their off-state leakage into E1's summing node (148 pA at ff_hot) remains, and its
-       compensation by held-off NMOS is open.
+       (R5). Their off-state leakage into E1's summing node (148 pA at ff_hot) is cancelled by a
+       held-off NMOS on each side of every summing-node switch.
      - ``sections`` dc offset estimate at every corner, a row of the project's configuration
-       (open at tt and ff_hot); the step rows, which now run whole at every corner (open); the
+       (open at ff_hot); the step rows, which now run whole at every corner (open); the
        zero-step run ``step_drift`` (make target, not run on the present design).
    * - R4
      - The OTAs' noise was four times its budget, because a Miller OTA sampled at the end of a
@@ -175,8 +175,8 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - The floating CI4_i plates leak for up to 50 us at ff_hot.
      - major
      - Narrow switch (2 um NMOS, 2.5 um PMOS) without dummies on CI4_i's plate.
-     - ``memory_leakage`` row, which holds the CI4_i plates at either end of E4's swing (0.84 fC at
-       ff_hot, open); ``sections`` residuals at ff_hot.
+     - ``memory_leakage`` row, which holds the CI4_i plates at either end of E4's swing (1.95 fC at
+       ff_hot and 0.26 fC at tt with the held-off NMOS, open); ``sections`` residuals at ff_hot.
    * - V4
      - reltol 1e-4 against the CPU budget.
      - major

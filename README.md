@@ -30,36 +30,39 @@ Figures from `signoff run` and `signoff sim` on the models configuration at relt
 E1 slice simulated from its extracted layout and every other block from its schematic (xschem leaf
 cells with the hand-written SPICE above them). Nothing comes from the real-number model yet.
 `signoff/pending` lists every row that is not met, not measured or not built.
-The step runs and the ff_hot offset estimate are of the slice as drawn now, with its bus
-switches in 20 um fingers. The other figures on the extracted slice come from the earlier drawing
-in 5 um fingers, which differs in the bus switches' layout alone; CI runs every row on the present one.
+The offset estimate, E1's margin and settling, the memory leakage and the area are of the present
+cells, with a held-off NMOS on each side of every summing-node switch. The step runs, the supply
+current, the noise estimate and the loop margin in mismatch come from the cells before that
+compensation. CI runs every row on the present design.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | step_typical, step_corners | 2% of step | 8.08% | 7.64% | 14.59% | `step`, one run a corner, extracted E1 slice |
 | step_negative (own row) | 2% of step | - | 8.95% | - | `step_negative`, extracted E1 slice |
 | supply_current | 125 uA | 105.1 uA | - | - | `step`, extracted E1 slice, whole frames after the step |
-| offset_estimate (own row) | +-1 mV | +1.98 mV | +0.38 mV | +16.2 mV | `sections`, extracted E1 slice (ff_hot from the slice in 20 um bus-switch fingers) |
-| e1_phase_margin | 55 deg | 68.5 deg | 75.2 deg | 66.8 deg | `e1_loop`, extracted E1 slice |
-| e1_settling | 6 us | 3.17 us | 3.34 us | 3.18 us | `e1_settle`, extracted E1 slice, against the final value |
-| memory_leakage (own row) | 0.25 fC | 0.22 fC | 0.04 fC | 2.38 fC | `leakage`, schematic cells |
-| offset_mismatch (own row) | +-1 mV | +1.58 to +3.63 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
+| offset_estimate (own row) | +-1 mV | +0.64 mV | +0.43 mV | +1.61 mV | `sections`, extracted E1 slice |
+| e1_phase_margin | 55 deg | 67.5 deg | 73.8 deg | 65.8 deg | `e1_loop`, extracted E1 slice |
+| e1_settling | 6 us | 3.17 us | 3.46 us | 3.19 us | `e1_settle`, extracted E1 slice, against the final value |
+| memory_leakage (own row) | 0.25 fC | 0.26 fC | 0.04 fC | 1.95 fC | `leakage`, schematic cells (CI4 at every corner) |
+| offset_mismatch (own row) | +-1 mV | -1.89 to +1.73 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
 | e1_margin_mismatch (own row) | 55 deg | 67.55 to 69.27 deg | - | - | `e1_loop`, 8 fixed-seed mismatch samples, extracted E1 slice |
 | amplifier_stability | 55 deg | 77.0 deg | 81.8 deg | 69.3 deg | `amps`, schematic |
 | bias_startup | 20 us | 1.67 us | 1.67 us | 1.47 us | `startup`, schematic |
 | noise (estimate) | 200 uV rms | 244 uV | 204 uV | 280 uV | `noise`, schematic |
-| e1_area (reported) | - | 103,180 um2 | | | `signoff run signoff/e1_slice.toml`, drawn layout |
+| e1_area (reported) | - | 110,156 um2 | | | `signoff run signoff/e1_slice.toml`, drawn layout |
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
 | sequencer bench, reset test, flow | | not built | | | open items |
 
 E1's offset no longer reaches the output through CI4: CI4 is four capacitors, each auto-zeroed on
 E1's summing node while E1 is in unity gain in phase T. The switches on the summing nodes have no
 dummies, and their PMOS is 1.25 times as wide as their NMOS, which nulls the opening charge of a
-narrow gate at every corner. Their off-state leakage into E1's summing node (148 pA at ff_hot) is
-most of the offset estimate at ff_hot, and a held-off NMOS beside each switch that cancels it is
-not yet in the design. The step runs now finish and miss their 2% by 7.6% to 14.6%: the response
-runs ahead of the ideal one and then falls short at every corner, a fault of the filter's
-response whose cause is still open. The noise estimate misses 200 uV at every corner after six
+narrow gate at every corner. A held-off NMOS on each side of every such switch cancels the
+switch's off-state leakage at ff_hot, which had put 148 pA into E1's summing node and +16.2 mV on
+the offset estimate there. The estimate now misses only at ff_hot (+1.61 mV), and the floating
+CI4 plates leak more than before (1.95 fC at ff_hot, 0.26 fC at tt). The step runs, made before
+the compensation, finish and miss their 2% by 7.6% to 14.6%: the response runs ahead of the ideal
+one and then falls short at every corner, a fault of the filter's response whose cause is still
+open. The noise estimate misses 200 uV at every corner after six
 recorded design points. The E1 slice is drawn, DRC clean and LVS matched, and signs off on its
 own configuration.
 
