@@ -1123,3 +1123,26 @@ therefore drawn 22.17 um square instead of 22.305 um (``cap_c1``). On the extrac
 its parallel parasitic now total 752.25 fF against 752.06 fF for CIN (``signoff run`` of the E1
 slice configuration, extracted, capacitance at the nominal cap_cmim density). A schematic run
 lacks the strips, so it sees C1 1.2% low.
+
+Step runs after the re-routing
+------------------------------
+
+The present design (slice re-routed by role, C1 drawn small, held-off NMOS beside every
+summing-node switch) ran the step bench's deck through the scratch bench above, which only saves
+E1's, E2's and E4's outputs besides vout, at each corner (extracted slice, reltol 1e-4, one run a
+corner, four at once, about 65 minutes each). The error is worked as the step bench works it:
+
+=========================  ==========  ==========  ==========
+figure                     tt          ss_cold     ff_hot
+=========================  ==========  ==========  ==========
+error, 200 mV step up      1.62%       1.09%       1.40%
+error, 200 mV step down    -           0.86%       -
+worst sample               44          45          36
+=========================  ==========  ==========  ==========
+
+Every corner meets the 2% rows, against 7.6% to 14.6% before. At tt the miss grows slowly to
+-3.2 mV after the peak. E1's output after the input phase reads 198.4 mV for the 200 mV step
+(0.8% low, against 0.05% low on the schematic slice), which accounts for about half of it, and
+the drift of the summing-node charge after reset for the rest. The target of 1% at every corner
+is not reached yet. The figures that CI's own ``step`` and ``step_negative`` runs print are the
+ones that count.
