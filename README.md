@@ -34,16 +34,16 @@ The E1 slice has since been re-routed to keep its wiring parasitics off the filt
 C1 is drawn small by the reset switch's strips across it, and every summing-node switch has a
 held-off NMOS on each side (design notes, wiring parasitics of the E1 slice, step error traced to
 the slice's wiring, and leakage into E1's summing node). E1's phase margin and the area are of the
-present drawing. The offset, settling and leakage figures are of the held-off NMOS on the slice
-before its re-routing, and the step runs, supply current and the mismatch margin are of the
-drawing before both. CI runs every row on the present design.
+present drawing. The step and offset estimate figures are of the present drawing. The settling,
+leakage and mismatch figures are of the held-off NMOS on the slice before its re-routing, and the
+supply current and the mismatch margin are of the drawing before both. CI runs every row on the present design.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| step_typical, step_corners | 2% of step | 8.08% | 7.64% | 14.59% | `step`, one run a corner, extracted E1 slice |
-| step_negative (own row) | 2% of step | - | 8.95% | - | `step_negative`, extracted E1 slice |
+| step_typical, step_corners | 2% of step | 1.62% | 1.09% | 1.40% | the `step` deck with more nodes saved (scratch, design notes, step runs after the re-routing), extracted E1 slice |
+| step_negative (own row) | 2% of step | - | 0.86% | - | the `step_negative` deck, as above, extracted E1 slice |
 | supply_current | 125 uA | 105.1 uA | - | - | `step`, extracted E1 slice, whole frames after the step |
-| offset_estimate (own row) | +-1 mV | +0.64 mV | +0.43 mV | +1.61 mV | `sections`, extracted E1 slice |
+| offset_estimate (own row) | +-1 mV | -1.90 mV | - | -2.41 mV | `sections`, extracted E1 slice (ss_cold not rerun on the present drawing) |
 | e1_phase_margin | 55 deg | 63.8 deg (least of the three corners) | | | `e1_loop`, extracted E1 slice (`signoff run signoff/e1_slice.toml`) |
 | e1_settling | 6 us | 3.17 us | 3.46 us | 3.19 us | `e1_settle`, extracted E1 slice, against the final value |
 | memory_leakage (own row) | 0.25 fC | 0.26 fC | 0.04 fC | 1.95 fC | `leakage`, schematic cells (CI4 at every corner) |
@@ -61,11 +61,11 @@ E1's summing node while E1 is in unity gain in phase T. The switches on the summ
 dummies, and their PMOS is 1.25 times as wide as their NMOS, which nulls the opening charge of a
 narrow gate at every corner. A held-off NMOS on each side of every such switch cancels the
 switch's off-state leakage at ff_hot, which had put 148 pA into E1's summing node and +16.2 mV on
-the offset estimate there. The estimate now misses only at ff_hot (+1.61 mV), and the floating
-CI4 plates leak more than before (1.95 fC at ff_hot, 0.26 fC at tt). The step runs, made before
-the compensation, finish and miss their 2% by 7.6% to 14.6%: the response runs ahead of the ideal
-one and then falls short at every corner, a fault of the filter's response whose cause is still
-open. The noise estimate misses 200 uV at every corner after six
+the offset estimate there. On the present drawing the estimate reads -1.90 mV at tt and -2.41 mV
+at ff_hot, still outside its 1 mV, and the floating CI4 plates leak more than before (1.95 fC at
+ff_hot, 0.26 fC at tt). The step runs on the first drawing of the slice missed their 2% by 7.6%
+to 14.6%, because its wiring lay across C1 and made it 12% too large. Re-routed by role, with C1
+drawn small by the reset switch's strips, they meet 2% at every corner (1.62% at tt). The noise estimate misses 200 uV at every corner after six
 recorded design points. The E1 slice is drawn, DRC clean and LVS matched, and signs off on its
 own configuration.
 
