@@ -1146,3 +1146,12 @@ Every corner meets the 2% rows, against 7.6% to 14.6% before. At tt the miss gro
 the drift of the summing-node charge after reset for the rest. The target of 1% at every corner
 is not reached yet. The figures that CI's own ``step`` and ``step_negative`` runs print are the
 ones that count.
+
+The same drawing moved the offset estimate (``sections``, extracted slice, reltol 1e-4, scratch
+runs before CI) from +0.64 mV to -1.90 mV at tt and from +1.61 mV to -2.41 mV at ff_hot. Its
+residuals are -1.4 to -2.9 mV a section, as before, and the kicks at the end of each phase +1.0
+to +3.3 mV, with P0 at -2.7 mV at tt. Which of the drawing's changes (the summing bus under the
+device row, the vss planes beside the floating plates, C1's smaller size) sets the shift has not
+been traced. The drift after reset with zero input was read only on the schematic slice at tt
+(1.25 mV against the 1 mV target), and the zero-step run has not been repeated at every corner
+on the present drawing.
