@@ -1155,3 +1155,12 @@ device row, the vss planes beside the floating plates, C1's smaller size) sets t
 been traced. The drift after reset with zero input was read only on the schematic slice at tt
 (1.25 mV against the 1 mV target), and the zero-step run has not been repeated at every corner
 on the present drawing.
+
+A likely part of the shift shows in the extracted couplings of summing to the switches' gate
+signals. On the re-routed slice summing couples 0.45 to 0.68 fF to the enable of each switch on
+it (sum_i, ci4_i, cin_sum, c1_rst) and only 0.11 to 0.26 fF to its complement. On the slice
+before the re-routing the two were within 0.1 fF of each other, except cin_sum's 0.44 fF against
+0.16 fF. At 1.2 V the difference puts about 0.4 to 0.6 fC into E1's summing node at each edge of
+each switch, 0.5 to 0.8 mV at E1's output, the size of the kicks and of the shift. The summing bus
+under the device row passes nearer the enable contacts than the complementary ones. This has not
+been confirmed by a run with the couplings balanced.
