@@ -1156,11 +1156,18 @@ been traced. The drift after reset with zero input was read only on the schemati
 (1.25 mV against the 1 mV target), and the zero-step run has not been repeated at every corner
 on the present drawing.
 
-A likely part of the shift shows in the extracted couplings of summing to the switches' gate
-signals. On the re-routed slice summing couples 0.45 to 0.68 fF to the enable of each switch on
-it (sum_i, ci4_i, cin_sum, c1_rst) and only 0.11 to 0.26 fF to its complement. On the slice
-before the re-routing the two were within 0.1 fF of each other, except cin_sum's 0.44 fF against
-0.16 fF. At 1.2 V the difference puts about 0.4 to 0.6 fC into E1's summing node at each edge of
-each switch, 0.5 to 0.8 mV at E1's output, the size of the kicks and of the shift. The summing bus
-under the device row passes nearer the enable contacts than the complementary ones. This has not
-been confirmed by a run with the couplings balanced.
+Summing's couplings to the switches' gate signals changed with the re-routing. On the present
+drawing summing couples 0.45 to 0.68 fF to the enable of each switch on it (sum_i, ci4_i,
+cin_sum, c1_rst) and only 0.11 to 0.26 fF to its complement. On the slice before the re-routing
+the two were within 0.1 fF of each other, except cin_sum's 0.44 fF against 0.16 fF. A scratch run
+of ``sections`` at tt on a copy of the extracted netlist with each of those couplings scaled down
+to its complement's (run as the slice's schematic) halved the residuals (-0.6 to -1.4 mV a
+section) and the kicks (+0.2 to +1.6 mV), but moved the estimate only from -1.90 mV to -1.73 mV,
+because the two change together. The same route with the netlist unchanged gave -1.898 mV, as
+the extracted run. So the imbalance is not what shifted the estimate, and the cause of the shift
+is still open.
+
+CI on a clean clone (commit 7423737, 60.4 minutes) gave the step rows as the scratch runs did:
+1.62% at tt, 1.09% at ss_cold, 1.40% at ff_hot, and 0.86% for the downward step at ss_cold. The
+offset estimate read -1.90 mV at tt, -0.79 mV at ss_cold and -2.41 mV at ff_hot, and the eight
+mismatch samples at tt -3.37 mV to -1.05 mV.

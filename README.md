@@ -26,32 +26,27 @@ at least 89.3 dB of attenuation from 2 kHz to 8 kHz, and every row is held to th
 
 ## Results
 
-Figures from `signoff run` and `signoff sim` on the models configuration at reltol 1e-4, with the
-E1 slice simulated from its extracted layout and every other block from its schematic (xschem leaf
-cells with the hand-written SPICE above them). Nothing comes from the real-number model yet.
-`signoff/pending` lists every row that is not met, not measured or not built.
-The E1 slice has since been re-routed to keep its wiring parasitics off the filter's coefficients,
-C1 is drawn small by the reset switch's strips across it, and every summing-node switch has a
-held-off NMOS on each side (design notes, wiring parasitics of the E1 slice, step error traced to
-the slice's wiring, and leakage into E1's summing node). E1's phase margin and the area are of the
-present drawing. The step and offset estimate figures are of the present drawing. The settling,
-leakage and mismatch figures are of the held-off NMOS on the slice before its re-routing, and the
-supply current and the mismatch margin are of the drawing before both. CI runs every row on the present design.
+Figures from one clean-clone CI run (`.ci/run`, `signoff run` on each configuration, commit 7423737,
+60 minutes) at reltol 1e-4, with the E1 slice simulated from its extracted layout and every other
+block from its schematic (xschem leaf cells with the hand-written SPICE above them). Nothing comes
+from the real-number model yet. `signoff/pending` lists every row that is not met, not measured or
+not built.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| step_typical, step_corners | 2% of step | 1.62% | 1.09% | 1.40% | the `step` deck with more nodes saved (scratch, design notes, step runs after the re-routing), extracted E1 slice |
-| step_negative (own row) | 2% of step | - | 0.86% | - | the `step_negative` deck, as above, extracted E1 slice |
-| supply_current | 125 uA | 105.1 uA | - | - | `step`, extracted E1 slice, whole frames after the step |
-| offset_estimate (own row) | +-1 mV | -1.90 mV | - | -2.41 mV | `sections`, extracted E1 slice (ss_cold not rerun on the present drawing) |
-| e1_phase_margin | 55 deg | 63.8 deg (least of the three corners) | | | `e1_loop`, extracted E1 slice (`signoff run signoff/e1_slice.toml`) |
-| e1_settling | 6 us | 3.17 us | 3.46 us | 3.19 us | `e1_settle`, extracted E1 slice, against the final value |
+| step_typical, step_corners | 2% of step | 1.62% | 1.09% | 1.40% | `step`, extracted E1 slice |
+| step_negative (own row) | 2% of step | - | 0.86% | - | `step_negative`, extracted E1 slice |
+| supply_current | 125 uA | 105.1 uA | 77.1 uA | 146.5 uA | `step`, extracted E1 slice, whole frames after the step (tt is the row) |
+| offset before the step (reported) | - | -0.33 mV | -0.05 mV | -1.73 mV | `step`, extracted E1 slice |
+| offset_estimate (own row) | +-1 mV | -1.90 mV | -0.79 mV | -2.41 mV | `sections`, extracted E1 slice |
+| e1_phase_margin | 55 deg | 65.9 deg | 72.9 deg | 63.8 deg | `e1_loop`, extracted E1 slice |
+| e1_settling | 6 us | 3.17 us | 3.85 us | 3.18 us | `e1_settle`, extracted E1 slice, against the final value |
 | memory_leakage (own row) | 0.25 fC | 0.26 fC | 0.04 fC | 1.95 fC | `leakage`, schematic cells (CI4 at every corner) |
-| offset_mismatch (own row) | +-1 mV | -1.89 to +1.73 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
-| e1_margin_mismatch (own row) | 55 deg | 67.55 to 69.27 deg | - | - | `e1_loop`, 8 fixed-seed mismatch samples, extracted E1 slice |
-| amplifier_stability | 55 deg | 77.0 deg | 81.8 deg | 69.3 deg | `amps`, schematic |
-| bias_startup | 20 us | 1.67 us | 1.67 us | 1.47 us | `startup`, schematic |
-| noise (estimate) | 200 uV rms | 244 uV | 204 uV | 280 uV | `noise`, schematic |
+| offset_mismatch (own row) | +-1 mV | -3.37 to -1.05 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
+| e1_margin_mismatch (own row) | 55 deg | 64.87 deg, least of 8 samples | - | - | `e1_loop`, 8 fixed-seed mismatch samples, extracted E1 slice |
+| amplifier_stability | 55 deg | | | 69.3 deg, least of every corner | `amps`, schematic |
+| bias_startup | 20 us | | 1.67 us, longest of every corner | | `startup`, schematic |
+| noise (estimate) | 200 uV rms | 246 uV | 206 uV | 282 uV | `noise`, schematic |
 | e1_area (reported) | - | 121,890 um2 | | | `signoff run signoff/e1_slice.toml`, drawn layout |
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
 | sequencer bench, reset test, flow | | not built | | | open items |
