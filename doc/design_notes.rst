@@ -1171,3 +1171,10 @@ CI on a clean clone (commit 7423737, 60.4 minutes) gave the step rows as the scr
 1.62% at tt, 1.09% at ss_cold, 1.40% at ff_hot, and 0.86% for the downward step at ss_cold. The
 offset estimate read -1.90 mV at tt, -0.79 mV at ss_cold and -2.41 mV at ff_hot, and the eight
 mismatch samples at tt -3.37 mV to -1.05 mV.
+
+With a held-off NMOS on both sides, tgate_ci4's plate side drew more than it cancelled: the
+floating CI4 plates sit anywhere in vcm +-0.4 V, where the held-off NMOS's junction and
+gate-edge current no longer matches the off PMOS's. ``leakage`` then read 1.95 fC at ff_hot and
+0.26 fC at tt, both set by CI4. tgate_ci4 now keeps the held-off NMOS on its summing side only,
+and ``leakage`` reads 0.10 fC at tt and 0.84 fC at ff_hot (schematic cells, scratch runs), so
+memory_leakage is met at tt and ss_cold and still misses at ff_hot.
