@@ -1178,3 +1178,24 @@ gate-edge current no longer matches the off PMOS's. ``leakage`` then read 1.95 f
 0.26 fC at tt, both set by CI4. tgate_ci4 now keeps the held-off NMOS on its summing side only,
 and ``leakage`` reads 0.10 fC at tt and 0.84 fC at ff_hot (schematic cells, scratch runs), so
 memory_leakage is met at tt and ss_cold and still misses at ff_hot.
+
+tgate_ci4 with a held-off NMOS on the summing side only
+--------------------------------------------------------
+
+On its plate side, tgate_ci4's held-off NMOS draws more than it cancels. The floating CI4 plates
+can sit anywhere in vcm +-0.4 V, and there the held-off NMOS's junction and gate-edge current no
+longer matches the off PMOS's. With a held-off NMOS on both sides, ``leakage`` reads 1.95 fC at
+ff_hot and 0.26 fC at tt, and CI4 sets both figures.
+
+Without the plate-side device, ``leakage`` read 0.10 fC at tt and 0.84 fC at ff_hot (schematic
+cells, scratch runs). A clean-clone CI run of that change (commit 1644aaa) gave:
+
+- step: 1.59% at tt, 1.09% at ss_cold and 1.03% at ff_hot
+- step_negative: 0.86%
+- offset estimate: -1.81 mV at tt, -0.78 mV at ss_cold and -1.63 mV at ff_hot
+
+In the same run, ``e1_settle`` stopped at ss_cold. ngspice reported 'timestep too small' at the
+initial time point, on node vcm, in the configuration of phase T. Because the session's time ran
+out, the change was reverted rather than mended, and the cells are those of the run before it.
+The next step is to find what the settle bench's start at ss_cold needs, for example a ramped
+supply as the step bench has, and then adopt the change.
