@@ -1172,13 +1172,6 @@ CI on a clean clone (commit 7423737, 60.4 minutes) gave the step rows as the scr
 offset estimate read -1.90 mV at tt, -0.79 mV at ss_cold and -2.41 mV at ff_hot, and the eight
 mismatch samples at tt -3.37 mV to -1.05 mV.
 
-With a held-off NMOS on both sides, tgate_ci4's plate side drew more than it cancelled: the
-floating CI4 plates sit anywhere in vcm +-0.4 V, where the held-off NMOS's junction and
-gate-edge current no longer matches the off PMOS's. ``leakage`` then read 1.95 fC at ff_hot and
-0.26 fC at tt, both set by CI4. tgate_ci4 now keeps the held-off NMOS on its summing side only,
-and ``leakage`` reads 0.10 fC at tt and 0.84 fC at ff_hot (schematic cells, scratch runs), so
-memory_leakage is met at tt and ss_cold and still misses at ff_hot.
-
 tgate_ci4 with a held-off NMOS on the summing side only
 --------------------------------------------------------
 
@@ -1195,7 +1188,7 @@ cells, scratch runs). A clean-clone CI run of that change (commit 1644aaa) gave:
 - offset estimate: -1.81 mV at tt, -0.78 mV at ss_cold and -1.63 mV at ff_hot
 
 In the same run, ``e1_settle`` stopped at ss_cold. ngspice reported 'timestep too small' at the
-initial time point, on node vcm, in the configuration of phase T. Because the session's time ran
-out, the change was reverted rather than mended, and the cells are those of the run before it.
+initial time point, on node vcm, in the configuration of phase T. The change was reverted
+rather than mended, so the cells are those of the run before it.
 The next step is to find what the settle bench's start at ss_cold needs, for example a ramped
 supply as the step bench has, and then adopt the change.

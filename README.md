@@ -41,7 +41,7 @@ not built.
 | offset_estimate (own row) | +-1 mV | -1.90 mV | -0.79 mV | -2.41 mV | `sections`, extracted E1 slice |
 | e1_phase_margin | 55 deg | 65.9 deg | 72.9 deg | 63.8 deg | `e1_loop`, extracted E1 slice |
 | e1_settling | 6 us | 3.17 us | 3.85 us | 3.18 us | `e1_settle`, extracted E1 slice, against the final value |
-| memory_leakage (own row) | 0.25 fC | 0.10 fC | 0.04 fC | 0.84 fC | `leakage`, schematic cells (CI4 at every corner) |
+| memory_leakage (own row) | 0.25 fC | 0.26 fC | 0.04 fC | 1.95 fC | `leakage`, schematic cells (CI4 at every corner) |
 | offset_mismatch (own row) | +-1 mV | -3.37 to -1.05 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
 | e1_margin_mismatch (own row) | 55 deg | 64.87 deg, least of 8 samples | - | - | `e1_loop`, 8 fixed-seed mismatch samples, extracted E1 slice |
 | amplifier_stability | 55 deg | | | 69.3 deg, least of every corner | `amps`, schematic |
@@ -57,8 +57,8 @@ dummies, and their PMOS is 1.25 times as wide as their NMOS, which nulls the ope
 narrow gate at every corner. A held-off NMOS on each side of every such switch cancels the
 switch's off-state leakage at ff_hot, which had put 148 pA into E1's summing node and +16.2 mV on
 the offset estimate there. On the present drawing the estimate reads -1.90 mV at tt and -2.41 mV
-at ff_hot, still outside its 1 mV, and the floating CI4 plates lose 0.84 fC a frame at ff_hot against
-0.25 fC. The step runs on the first drawing of the slice missed their 2% by 7.6%
+at ff_hot, still outside its 1 mV, and the floating CI4 plates leak more than before (1.95 fC at
+ff_hot, 0.26 fC at tt). The step runs on the first drawing of the slice missed their 2% by 7.6%
 to 14.6%, because its wiring lay across C1 and made it 12% too large. Re-routed by role, with C1
 drawn small by the reset switch's strips, they meet 2% at every corner (1.62% at tt). The noise estimate misses 200 uV at every corner after six
 recorded design points. The E1 slice is drawn, DRC clean and LVS matched, and signs off on its
