@@ -26,7 +26,8 @@ import phases  # noqa: E402
 
 STEP = 0.3
 BAND = 1e-3
-RESET_TICKS = 4
+RESET_TICKS = 16                     # the supply ramps up inside reset, and the bias starts within 2 us
+RAMP = 5e-6                          # power-up from zero, as in the step bench, so no operating point is needed
 EXTRA_TICKS = 8
 QUIET_TICKS = 4
 CONFIGURATIONS = ("T", "T1", "T2", "T3", "T4")
@@ -60,17 +61,17 @@ def deck(header, netlist, phase, without_e3):
         "E1 settling",
         f'.include "{header}"',
         *phases.includes(netlist),
-        "vsupply vdd 0 {vdd}",
-        "vvcm vcm_source 0 {vcm}",
+        f"vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})",
+        f"vvcm vcm_source 0 pwl(0 0 {RAMP} {{vcm}})",
         "rvcm vcm_source vcm 1k",
-        f"vin_source in_source 0 {{vcm + {input_level(phase):.6f}}}",
+        f"vin_source in_source 0 pwl(0 0 {RAMP} {{vcm + {input_level(phase):.6f}}})",
         "rin in_source vin 10k",
         *phases.sequence_controls(steps),
         phases.biquad_instance(out="e1_out", amp_out="e1_out"),
         "xload vout 0 cap_cmim w=57.6u l=57.6u",
         ".control",
         "save v(e1_out)",
-        f"tran 10n {stop:.9g}",
+        f"tran 10n {stop:.9g} uic",
         "wrdata settle.txt v(e1_out)",
         ".endc",
         ".end",

@@ -22,14 +22,9 @@ C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=vdd}
 T {p 1.25 times n: the two channels' opening charges cancel at tt, ss_cold and ff_hot, so no dummies} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.13u w=3.14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l20 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 430 0 1 {name=l21 sig_type=std_logic lab=a}
-C {lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4 l=0.13u w=3.14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l24 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 630 0 1 {name=l25 sig_type=std_logic lab=b}
 C {lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {held off, 1.571 times n: its gate-edge current nets the off pmos and n leakage of this side to zero at ff_hot} 60 390 0 0 0.2 0.2 {}
+T {held off on the summing side only, 1.571 times n: nets the off leakage into the summing node to zero at ff_hot; the plate floats at vcm +-0.4 v, where a second one would draw more than it cancels} 60 590 0 0 0.2 0.2 {}
