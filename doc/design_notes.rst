@@ -1188,7 +1188,15 @@ cells, scratch runs). A clean-clone CI run of that change (commit 1644aaa) gave:
 - offset estimate: -1.81 mV at tt, -0.78 mV at ss_cold and -1.63 mV at ff_hot
 
 In the same run, ``e1_settle`` stopped at ss_cold. ngspice reported 'timestep too small' at the
-initial time point, on node vcm, in the configuration of phase T. The change was reverted
-rather than mended, so the cells are those of the run before it.
-The next step is to find what the settle bench's start at ss_cold needs, for example a ramped
-supply as the step bench has, and then adopt the change.
+initial time point, on node vcm, in the configuration of phase T. The change was first reverted.
+
+The failure was the settle deck's operating point, not the circuit. Its log shows that dynamic
+gmin stepping, true gmin stepping and source stepping all failed at ss_cold, and the transient
+then started from a point that had not converged. The deck now powers up from zero as the step
+bench does: the supply, vcm and the input ramp up over 5 us inside 16 ticks of reset (25 us,
+against the 1.67 us that the bias takes to start at its slowest corner), and the transient runs
+with uic. The change was then adopted again. ``e1_settle`` on the extracted slice reads 3.833 us
+at ss_cold, 3.196 us at tt and 3.183 us at ff_hot, against 3.85, 3.17 and 3.18 us with the
+operating point before (``signoff sim`` of ``e1_settle`` at each corner). ``leakage`` reads
+0.100 fC at tt and 0.839 fC at ff_hot, and ``signoff run`` of ``e1_slice`` passes DRC and LVS
+with the new cell.
