@@ -153,6 +153,19 @@ proc mos_module {model finger_w l contacts gates bulk} {
     for {set i 0} {$i <= $fingers} {incr i} {
         lappend pins [list [lindex $contacts $i] [expr {$left + $i * $step}] $diffusion_y]
     }
+
+    # The generator's Metal1 on a contact is 0.3 um wide and 0.14 um shorter than the finger, so a
+    # finger under 0.44 um misses Metal1's minimum area of 0.09 um2. It is widened along the row.
+    set contact_h [expr {$finger_w - 0.14}]
+    if {0.3 * $contact_h < 0.09} {
+        set half [expr {0.01 * ceil(0.09 / $contact_h / 0.02)}]
+        if {$step - 2 * $half < 0.18} {fail "$cell: no room to widen the Metal1 of its contacts"}
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set x [expr {$left + $i * $step}]
+            lappend dress [list m1 [expr {$x - $half}] [expr {$diffusion_y - $contact_h / 2}] \
+                [expr {$x + $half}] [expr {$diffusion_y + $contact_h / 2}]]
+        }
+    }
     set gate_y [lindex $poly 0 2]
     if {$strapped} {
         set lower_y [expr {2 * $diffusion_y - $gate_y}]
