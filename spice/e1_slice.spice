@@ -10,7 +10,7 @@ xamp vdd vss vcm summing amp_out ibias ota_e1
 * C1 is drawn small by the reset switch's strips across it, so that it carries the same parasitic
 * fraction as CIN, CD1_i and CI4_i
 xc1 summing out cap_c1
-xc1_reset out summing c1_rst c1_rst_b vdd vss tgate_reset
+xc1_reset out summing c1_rst c1_rst_b vdd vss tgate_c1_reset
 
 * input branch, summing plate auto-zeroed on E1's own summing node in T
 xcin cin_top cin_bottom cap_unit

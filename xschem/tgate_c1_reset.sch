@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=a}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=b}
+C {ipin.sym} -400 -260 0 0 {name=p3 lab=en}
+C {ipin.sym} -400 -240 0 0 {name=p4 lab=en_b}
+C {iopin.sym} -400 -220 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=b}
+C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {about 4 kohm at ss 1.08 v, a pole near 25 mhz in e1's unity-gain loop} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=vdd}
+T {p 1.67 times n: nulls the step that c1's reset leaves at e1's output on the drawn slice (1.25 nulls it only between ideal sources)} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4 l=0.13u w=27.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l24 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 630 0 1 {name=l25 sig_type=std_logic lab=b}
+C {lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {held off on the summing side, 27.2 um in two fingers: nets the off pmos and n leakage of this side to zero at ff_hot; e1's output needs none} 60 590 0 0 0.2 0.2 {}
