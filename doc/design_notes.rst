@@ -1200,3 +1200,114 @@ at ss_cold, 3.196 us at tt and 3.183 us at ff_hot, against 3.85, 3.17 and 3.18 u
 operating point before (``signoff sim`` of ``e1_settle`` at each corner). ``leakage`` reads
 0.100 fC at tt and 0.839 fC at ff_hot, and ``signoff run`` of ``e1_slice`` passes DRC and LVS
 with the new cell.
+
+A narrow CI4 switch for the floating plates
+-------------------------------------------
+
+Even without its plate-side held-off NMOS, ``tgate_ci4`` let a floating CI4 plate lose 0.839 fC a
+frame at ff_hot against the 0.25 fC of ``memory_leakage``. Scratch operating points of one off
+switch with its plate at vcm +-0.4 V showed that the loss is set by width alone. It did not change
+with the length from 0.13 um to 0.5 um or with two fingers, so it is the gate-edge tunnelling of
+the off devices (3.80 pA per um for the NMOS with the plate at vcm + 0.4 V and 4.99 pA per um for
+the PMOS at vcm - 0.4 V, at ff_hot), not channel or junction leakage. The switch was therefore made
+narrow, and long enough to keep its on-resistance at ss_cold, where a 0.3 um channel conducts
+better than a 0.13 um one in this kit. Each point was run with ``leakage`` and ``injection``
+(schematic cells), ``e1_loop`` and ``e1_settle`` (extracted slice); the marked ones in scratch
+decks only.
+
+=====================  ==========================  ===========================  ==============  =================
+point                  M1 / M2 / M4, length        CI4 loss, ff_hot / tt /      on-resistance   least margin,
+                                                   ss_cold                      at ss_cold      settling at ss_cold
+=====================  ==========================  ===========================  ==============  =================
+before                 2 / 2.5 / 3.14 um, 0.13 um  0.839 / 0.100 / 0.019 fC     27.5 kohm       72.91 deg, 3.83 us
+1 um, scratch          1 / 1.25 / 1.57 um, 0.2 um  0.43 fC at ff_hot            20.7 kohm       -
+0.5 um, scratch        0.5 / 0.625 / 0.79, 0.3 um  0.22 fC at ff_hot            28.5 kohm       -
+0.44 um                0.44 / 0.58 / 0.64, 0.3 um  0.205 / 0.023 / 0.004 fC     32.6 kohm       74.21 deg, 3.95 us
+chosen                 0.35 / 0.46 / 0.51, 0.3 um  0.162 / 0.018 / 0.003 fC     42.1 kohm       75.64 deg, 4.12 us
+=====================  ==========================  ===========================  ==============  =================
+
+At 0.3 um the opening charges cancel with the PMOS 1.31 times the NMOS (``injection``: -4.6 aF at
+tt, -1.4 aF at ss_cold, +0.3 aF at ff_hot). The summing-side held-off NMOS was nulled again for the
+new widths at 1.46 times the NMOS. A single device would halve the loss but either leaves 0.5 fC to
+0.85 fC of opening charge (NMOS alone) or 206 kohm at ss_cold (PMOS alone). The least margin of
+E1 rose at every corner, to 69.4 deg at ff_hot. At 0.35 um the kit's generator leaves the contact
+Metal1 under its minimum area, so the layout script widens it along the row for any finger under
+0.44 um.
+
+The step that C1's reset leaves on E1's output
+----------------------------------------------
+
+A zero-input run of the step deck over 100 frames at tt (scratch copy, extracted slice of the
+design before the narrow CI4 switch, reltol 1e-4, 98 minutes on one core) saved E1, E3, E4 and
+the output in every tick. E1's level in unity gain (tick 2.9 of T) read -0.031 mV against vcm in
+every frame, so E1's own offset is small. At the end of T, however, E1 stood 2.67 mV above vcm
+in every frame. The opening of C1's reset switch at the end of tick 4 raised E1's output by
+4.78 mV, of which the floating input plate took back 2.13 mV when it returned to vin in tick 6.
+The remaining 2.67 mV, about 2.0 fC on C1, entered every frame like an input, and the output
+drifted from -0.33 mV in frame 1 to -2.71 mV in frame 30 and settled near -1.77 mV, a drift of
+2.38 mV after reset. That is most of the 1.62% step error at tt.
+
+The reset switch was nulled between two ideal sources (section on the switches without dummies),
+where a PMOS 1.25 times the NMOS cancels the opening charge. Between E1's output and its summing
+node it does not. A short deck (scratch: reset, then phase T with the input at vcm, E1's output
+read from tick 3.9 to tick 7.9) swept the PMOS width against the 12 um NMOS on the extracted
+slice, with the extracted device's width edited:
+
+==========  ===========  ===========  ===========
+PMOS        tt           ss_cold      ff_hot
+==========  ===========  ===========  ===========
+12 um       +4.39 mV     +3.22 mV     +5.75 mV
+15 um       +2.83 mV     +1.92 mV     +3.84 mV
+18 um       +1.33 mV     +0.62 mV     +1.99 mV
+21 um       -0.14 mV     -0.66 mV     +0.19 mV
+==========  ===========  ===========  ===========
+
+On the schematic slice the same sweep crosses zero about 4 um earlier, because the drawn slice
+also couples the reset switch's gate lines to the summing node unequally (0.51 fF from c1_rst
+against 0.22 fF from c1_rst_b). C1's reset is therefore its own cell, ``tgate_c1_reset``, with a
+20 um PMOS, the widest finger that the device row takes, and a held-off NMOS of 27.2 um on the
+summing side only, which nets the wider PMOS's leakage to zero at ff_hot. E1's output needs none.
+With both sides at vcm the off switch puts +0.06 pA into the summing node at ff_hot, -0.96 pA at
+tt and +0.10 pA at ss_cold (scratch operating point), against +0.07, -0.71 and +0.07 pA for
+``tgate_reset``.
+``tgate_reset`` stays as it was for E2 and E3. Drawn and extracted, the step reads +0.29 mV at tt,
+-0.28 mV at ss_cold and +0.78 mV at ff_hot (same scratch deck), and E1's least margin is 70.2 deg
+(``signoff run`` of ``e1_slice``).
+
+The wider switch lays more strip across C1, so the capacitance between E1's summing node and its
+output outside C1 rose from about 11.45 fF to 12.80 fF. C1 is now drawn 22.145 um square, which
+the extraction writes as 22.15 um, so that C1 and that parasitic total 752.28 fF against 752.06 fF
+for CIN at the nominal cap_cmim density.
+
+The offset estimate against E1's unity-gain level
+-------------------------------------------------
+
+E3 takes its zero from E1's output while E1 is in unity gain in T and subtracts it from E1's
+output in T4, so the output carries E1's level in T4 less its unity-gain level, not less vcm.
+In the 100-frame run above, the output followed E1's T4 level less the unity-gain level with a
+constant -0.51 mV (E3's and E5's own offset) from frame 5 to frame 100. ``sections`` now
+subtracts the unity-gain level (read at tick 2.9 of T) instead of counting E1's offset once, so a
+mismatch sample's E1 offset no longer enters the estimate. Its tests hold a quiet filter at zero,
+a uniform 2 mV shift of E1 (its own offset) at zero, and a known residual and a known E4 error at
+their expected figures with their signs.
+
+The same run also shows how far the estimate goes. In frame 2 it read -1.90 mV at tt (CI run of
+7423737), and the output settled at -1.26 mV less E3's and E5's offset by frame 100, still moving
+by 0.02 mV a frame. The estimate from frame 2 is therefore good to about 0.6 mV, and it does not
+give the drift, which also depends on where the output starts after reset.
+
+With the narrow CI4 switch, ``tgate_c1_reset`` and the new reference, ``sections`` reads (frame 2,
+extracted slice with C1 still drawn 22.17 um, ``signoff sim`` at each corner, in mV):
+
+==================  =========  =========  =========
+figure              tt         ss_cold    ff_hot
+==================  =========  =========  =========
+P0                  -0.085     +0.374     -0.460
+unity-gain level    +0.031     +0.037     +0.022
+sum of residuals    -8.621     -7.200     -10.351
+sum of kicks        +7.742     +6.178     +8.525
+dc offset estimate  +0.763     +1.360     +1.344
+==================  =========  =========  =========
+
+Each kick at the end of a section and the residual of the next nearly cancel, and what is left
+misses 1 mV at ss_cold and ff_hot. The remaining charge was not traced further.
