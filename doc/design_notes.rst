@@ -1311,3 +1311,9 @@ dc offset estimate  +0.763     +1.360     +1.344
 
 Each kick at the end of a section and the residual of the next nearly cancel, and what is left
 misses 1 mV at ss_cold and ff_hot. The remaining charge was not traced further.
+
+In eight fixed-seed mismatch samples at tt (``signoff sim`` of ``sections`` with ``--samples 8``,
+seeds 1 to 8, the same tree, extracted slice) E1's unity-gain level spread from -1.40 mV to
++1.11 mV, and the estimate from +0.69 mV to +0.84 mV, so ``offset_mismatch`` is met. E1's own
+offset now cancels as E3 takes its zero, and the mismatch of the switches and capacitors moves the
+estimate by 0.15 mV at most.

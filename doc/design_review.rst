@@ -117,10 +117,11 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - major
      - The auto-zero of R2, and summing-node switches whose NMOS and PMOS opening charges cancel
        (R5). Their off-state leakage into E1's summing node (148 pA at ff_hot) is cancelled by a
-       held-off NMOS on each side of every summing-node switch.
+       held-off NMOS on each side of every summing-node switch. C1's reset, which left 2.7 mV
+       on E1's output in every frame, is its own cell with the PMOS nulled on the drawn slice.
      - ``sections`` dc offset estimate at every corner, a row of the project's configuration
-       (open at ff_hot); the step rows, which now run whole at every corner (open); the
-       zero-step run ``step_drift`` (make target, not run on the present design).
+       (open at ss_cold and ff_hot); the step rows at every corner; the zero-step run
+       ``step_drift`` at tt (design notes; open at the other corners).
    * - R4
      - The OTAs' noise was four times its budget, because a Miller OTA sampled at the end of a
        phase leaves about kT (1 + n) / (beta Cc) whatever its current.
@@ -174,9 +175,11 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
    * - V3
      - The floating CI4_i plates leak for up to 50 us at ff_hot.
      - major
-     - Narrow switch (2 um NMOS, 2.5 um PMOS) without dummies on CI4_i's plate.
-     - ``memory_leakage`` row, which holds the CI4_i plates at either end of E4's swing (1.95 fC at
-       ff_hot and 0.26 fC at tt with the held-off NMOS, open); ``sections`` residuals at ff_hot.
+     - Narrow switch without dummies on CI4_i's plate (0.35 um NMOS, 0.46 um PMOS, 0.3 um long),
+       since the loss is gate-edge tunnelling in proportion to width, and a held-off NMOS on the
+       summing side only.
+     - ``memory_leakage`` row, which holds the CI4_i plates at either end of E4's swing (0.162 fC
+       at ff_hot, met at every corner in scratch runs of ``leakage``); ``sections`` residuals.
    * - V4
      - reltol 1e-4 against the CPU budget.
      - major
