@@ -1317,3 +1317,26 @@ seeds 1 to 8, the same tree, extracted slice) E1's unity-gain level spread from 
 +1.11 mV, and the estimate from +0.69 mV to +0.84 mV, so ``offset_mismatch`` is met. E1's own
 offset now cancels as E3 takes its zero, and the mismatch of the switches and capacitors moves the
 estimate by 0.15 mV at most.
+
+Step runs with the C1 reset nulled
+----------------------------------
+
+A clean-clone CI run of commit 18063b5 (72.2 minutes, with two scratch step runs on the same
+machine for most of it) gave, on the extracted slice at reltol 1e-4:
+
+====================  ==========  ==========  ==========
+figure                tt          ss_cold     ff_hot
+====================  ==========  ==========  ==========
+step error            0.68%       0.91%       1.11%
+step_negative         -           1.72%       -
+offset estimate       +0.76 mV    +1.36 mV    +1.34 mV
+memory leakage        0.061 fC    0.007 fC    0.162 fC
+E1 least margin       73.3 deg    76.1 deg    70.2 deg
+E1 settling           3.19 us     4.13 us     3.18 us
+====================  ==========  ==========  ==========
+
+The upward step improved at every corner (from 1.62%, 1.09% and 1.40%). The downward step at
+ss_cold rose from 0.86% to 1.72%, still inside its 2%, and was not traced in this run. The eight
+mismatch samples read +0.69 mV to +0.85 mV, and E1's least margin over them 72.68 deg. A scratch
+``step_drift`` run at tt on the same tree drifted 1.57 mV, rising from -0.04 mV to +1.57 mV at
+sample 42, against its 1 mV target.

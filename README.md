@@ -26,27 +26,27 @@ at least 89.3 dB of attenuation from 2 kHz to 8 kHz, and every row is held to th
 
 ## Results
 
-Figures from one clean-clone CI run (`.ci/run`, `signoff run` on each configuration, commit 7423737,
-60 minutes) at reltol 1e-4, with the E1 slice simulated from its extracted layout and every other
+Figures from one clean-clone CI run (`.ci/run`, `signoff run` on each configuration, commit 18063b5,
+72 minutes) at reltol 1e-4, with the E1 slice simulated from its extracted layout and every other
 block from its schematic (xschem leaf cells with the hand-written SPICE above them). Nothing comes
 from the real-number model yet. `signoff/pending` lists every row that is not met, not measured or
 not built.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| step_typical, step_corners | 2% of step | 1.62% | 1.09% | 1.40% | `step`, extracted E1 slice |
-| step_negative (own row) | 2% of step | - | 0.86% | - | `step_negative`, extracted E1 slice |
+| step_typical, step_corners | 2% of step | 0.68% | 0.91% | 1.11% | `step`, extracted E1 slice |
+| step_negative (own row) | 2% of step | - | 1.72% | - | `step_negative`, extracted E1 slice |
 | supply_current | 125 uA | 105.1 uA | 77.1 uA | 146.5 uA | `step`, extracted E1 slice, whole frames after the step (tt is the row) |
 | offset before the step (reported) | - | -0.33 mV | -0.05 mV | -1.73 mV | `step`, extracted E1 slice |
-| offset_estimate (own row) | +-1 mV | -1.90 mV | -0.79 mV | -2.41 mV | `sections`, extracted E1 slice |
-| e1_phase_margin | 55 deg | 65.9 deg | 72.9 deg | 63.8 deg | `e1_loop`, extracted E1 slice |
-| e1_settling | 6 us | 3.17 us | 3.85 us | 3.18 us | `e1_settle`, extracted E1 slice, against the final value |
-| memory_leakage (own row) | 0.25 fC | 0.26 fC | 0.04 fC | 1.95 fC | `leakage`, schematic cells (CI4 at every corner) |
-| offset_mismatch (own row) | +-1 mV | -3.37 to -1.05 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
-| e1_margin_mismatch (own row) | 55 deg | 64.87 deg, least of 8 samples | - | - | `e1_loop`, 8 fixed-seed mismatch samples, extracted E1 slice |
+| offset_estimate (own row) | +-1 mV | +0.76 mV | +1.36 mV | +1.34 mV | `sections`, extracted E1 slice |
+| e1_phase_margin | 55 deg | 73.3 deg | 76.1 deg | 70.2 deg | `e1_loop`, extracted E1 slice |
+| e1_settling | 6 us | 3.19 us | 4.13 us | 3.18 us | `e1_settle`, extracted E1 slice, against the final value |
+| memory_leakage (own row) | 0.25 fC | 0.061 fC | 0.007 fC | 0.162 fC | `leakage`, schematic cells |
+| offset_mismatch (own row) | +-1 mV | +0.69 to +0.85 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
+| e1_margin_mismatch (own row) | 55 deg | 72.68 deg, least of 8 samples | - | - | `e1_loop`, 8 fixed-seed mismatch samples, extracted E1 slice |
 | amplifier_stability | 55 deg | | | 69.3 deg, least of every corner | `amps`, schematic |
 | bias_startup | 20 us | | 1.67 us, longest of every corner | | `startup`, schematic |
-| noise (estimate) | 200 uV rms | 246 uV | 206 uV | 282 uV | `noise`, schematic |
+| noise (estimate) | 200 uV rms | 240 uV | 205 uV | 277 uV | `noise`, schematic |
 | e1_area (reported) | - | 121,890 um2 | | | `signoff run signoff/e1_slice.toml`, drawn layout |
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
 | sequencer bench, reset test, flow | | not built | | | open items |
@@ -54,15 +54,15 @@ not built.
 E1's offset no longer reaches the output through CI4: CI4 is four capacitors, each auto-zeroed on
 E1's summing node while E1 is in unity gain in phase T. The switches on the summing nodes have no
 dummies, and their PMOS is 1.25 times as wide as their NMOS, which nulls the opening charge of a
-narrow gate at every corner. A held-off NMOS on each side of every such switch cancels the
-switch's off-state leakage at ff_hot, which had put 148 pA into E1's summing node and +16.2 mV on
-the offset estimate there. On the present drawing the estimate reads -1.90 mV at tt and -2.41 mV
-at ff_hot, still outside its 1 mV, and the floating CI4 plates leak more than before (1.95 fC at
-ff_hot, 0.26 fC at tt). The step runs on the first drawing of the slice missed their 2% by 7.6%
-to 14.6%, because its wiring lay across C1 and made it 12% too large. Re-routed by role, with C1
-drawn small by the reset switch's strips, they meet 2% at every corner (1.62% at tt). The noise estimate misses 200 uV at every corner after six
-recorded design points. The E1 slice is drawn, DRC clean and LVS matched, and signs off on its
-own configuration.
+narrow gate at every corner. A held-off NMOS beside every such switch cancels its off-state
+leakage into the summing node at ff_hot. C1's reset switch has its own cell with a wider PMOS,
+nulled on the drawn slice, because between E1's output and its summing node the 1.25 ratio left
+2.7 mV on E1's output in every frame. The CI4 switch is narrow, because the floating plates lose
+charge by gate-edge tunnelling in proportion to width. The offset estimate meets 1 mV at tt and
+misses it at ss_cold and ff_hot by about 0.35 mV, and the drift after reset reads 1.57 mV at tt
+(scratch run of `step_drift`). The noise estimate misses 200 uV at every corner after six recorded
+design points. The E1 slice is drawn, DRC clean and LVS matched, and signs off on its own
+configuration.
 
 ## Set-up
 
