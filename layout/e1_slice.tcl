@@ -154,7 +154,7 @@ proc mos_module {model finger_w l contacts gates bulk} {
         lappend pins [list [lindex $contacts $i] [expr {$left + $i * $step}] $diffusion_y]
     }
 
-    # The generator's Metal1 on a contact is 0.3 um wide and 0.14 um shorter than the finger, so a
+    # the generator's Metal1 on a contact is 0.3 um wide and 0.14 um shorter than the finger, so a
     # finger under 0.44 um misses Metal1's minimum area of 0.09 um2. It is widened along the row.
     set contact_h [expr {$finger_w - 0.14}]
     if {0.3 * $contact_h < 0.09} {
