@@ -3,6 +3,7 @@ import pytest
 
 import mapping
 import measure
+import phases
 import sections
 import step
 
@@ -13,8 +14,8 @@ def run(e1_level=lambda frame, phase, tick: 0.0, e4_level=lambda frame, phase, t
     """E1's and E4's outputs, held at a level set for each tick of each phase of each frame."""
     time = np.arange(0, step.frame_start(frames + 1), step.TICK / 50)
     ticks = np.floor((time - step.FIRST_FRAME) / step.TICK).astype(int)
-    frame, within = np.divmod(ticks, 40)
-    phase, tick = np.divmod(within, 8)
+    frame, within = np.divmod(ticks, step.TICKS_PER_FRAME)
+    phase, tick = np.divmod(within, phases.TICKS)
     e1 = np.array([e1_level(*key) for key in zip(frame, phase, tick)])
     e4 = np.array([e4_level(*key) for key in zip(frame, phase, tick)])
     return time, VCM + e1, VCM + e4
