@@ -32,7 +32,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff step step-drift
+.PHONY: test pytest signoff step step-zero drift-mismatch
 test: all
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
@@ -45,11 +45,18 @@ test: all
 pytest:
 	python3 -m pytest -q tests
 
+# the supply is named so that the low-supply drift row does not add a second pair of runs at tt
 step: all
-	signoff sim signoff/vetmux_biquad.toml step --corner tt
+	signoff sim signoff/vetmux_biquad.toml step --corner tt --at vdd=1.2 --at vcm=0.6
 
-step-drift: all
-	signoff sim signoff/vetmux_biquad.toml step_drift --corner tt
+# zero input at one corner, outside CI, against which the step pair's split of the drift is checked
+CORNER ?= tt
+step-zero: all
+	signoff sim records/records.toml step_zero --corner $(CORNER) --samples 0 --out build/records/step_zero_$(CORNER)
+
+# the drift after reset in eight fixed-seed mismatch samples at tt, outside CI (eight runs of about an hour)
+drift-mismatch: all
+	signoff sim records/records.toml step_zero --corner tt --samples 8 -j 8 --out build/records/drift_mismatch
 
 # crossings of the ranges, outside CI: each block's shortest bench once at each crossing, two at a time
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs

@@ -20,12 +20,25 @@ def environment(name):
     return header, netlist, folder, vcm
 
 
-def ngspice(deck_name, text):
-    Path(deck_name).write_text(text)
-    log_name = Path(deck_name).with_suffix(".log")
-    with open(log_name, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_name], stdout=log, stderr=subprocess.STDOUT)
+def start(deck, text):
+    """Starts ngspice on a deck in the deck's own folder, so that runs side by side keep apart."""
+    deck = Path(deck)
+    deck.write_text(text)
+    log = open(deck.with_suffix(".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+    log.close()
+    return process
+
+
+def wait(deck, process):
+    deck = Path(deck)
+    code = process.wait()
+    log_name = deck.with_suffix(".log")
     found = FATAL.search(log_name.read_text(errors="replace"))
-    if done.returncode or found:
-        sys.exit(f"ngspice failed on {deck_name} (exit {done.returncode}{', ' + found[0].strip() if found else ''}); "
-                 f"see {Path.cwd() / log_name}")
+    if code or found:
+        sys.exit(f"ngspice failed on {deck.name} (exit {code}{', ' + found[0].strip() if found else ''}); "
+                 f"see {log_name.resolve()}")
+
+
+def ngspice(deck_name, text):
+    wait(deck_name, start(deck_name, text))

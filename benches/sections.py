@@ -74,7 +74,7 @@ def figures(time, e1_out, e4_out, vcm, frames=FRAMES):
 
 def main():
     header, netlist, _, vcm = bench.environment("sections")
-    step.link_sequencer()
+    step.prepare(".")
     text = step.deck(header, netlist, 0.0, 2)
     saved = " ".join(f"v({node})" for node in NODES)
     text = text.replace("save v(vout) vsupply#branch", f"save {saved}")

@@ -8,6 +8,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
@@ -63,16 +65,14 @@ xload vout 0 cap_cmim w=57.6u l=57.6u
 * the sequencer's A devices would lower trtol to 1 for the whole circuit; the default of 7 moved the
 * output by 0.03 mV and takes a third fewer time points
 set xtrtol=7
-save v(vout) vsupply#branch
+save v(vout) vsupply#branch v(xdut.e1_out)
 tran 0.2u {stop} uic
-wrdata step.txt v(vout) vsupply#branch
+wrdata step.txt v(vout) vsupply#branch v(xdut.e1_out)
 .endc
 .end
 """
 
 def deck(header, netlist, amplitude, samples=SAMPLES):
-    top = (ROOT / "spice/vetmux_biquad.spice").read_text().replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp")
-    Path("vetmux_biquad.spice").write_text(top)
     return "\n".join([
         "vetmux-biquad step response",
         f'.include "{header}"',
@@ -86,16 +86,25 @@ def deck(header, netlist, amplitude, samples=SAMPLES):
     ])
 
 
-def link_sequencer():
-    """ngspice lowers the case of a path in sim_args, so the compiled sequencer is linked into the run folder."""
-    link = Path("sequencer.vvp")
+def prepare(folder):
+    """Top level and sequencer for a run folder. ngspice lowers the case of a path in sim_args, so the
+    compiled sequencer is linked into the folder."""
+    link = Path(folder) / "sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build/rtl/sequencer.vvp")
+    top = (ROOT / "spice/vetmux_biquad.spice").read_text().replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp")
+    (Path(folder) / "vetmux_biquad.spice").write_text(top)
+
+
+def held_outputs(time, vout, samples=SAMPLES):
+    """Held output of each frame after the step, and of the frame before it."""
+    outputs = measure.sample(time, vout, [read_instant(frame) for frame in range(STEP_FRAME, STEP_FRAME + samples)])
+    before = measure.sample(time, vout, [read_instant(STEP_FRAME - 1)])[0]
+    return outputs, before
 
 
 def figures(time, vout, supply, vcm, amplitude, samples=SAMPLES):
-    outputs = measure.sample(time, vout, [read_instant(frame) for frame in range(STEP_FRAME, STEP_FRAME + samples)])
-    before = measure.sample(time, vout, [read_instant(STEP_FRAME - 1)])[0]
+    outputs, before = held_outputs(time, vout, samples)
     ideal = mapping.step_response(samples)
     result = {"offset_mv": (before - vcm) * 1e3,
               "idd_ua": -measure.frame_average(time, supply, frame_start(STEP_FRAME), samples) * 1e6}
@@ -106,23 +115,85 @@ def figures(time, vout, supply, vcm, amplitude, samples=SAMPLES):
     return result, outputs - before, ideal * amplitude
 
 
+def split(upward, downward, amplitude, ideal_step):
+    """Split the errors of an upward and a downward step of the same size, sample by sample, into
+    the part that both share (the drift after reset, in volts) and the part that turns with the
+    step (in units of the step). upward and downward are the outputs less the pre-step output."""
+    upward, downward = np.asarray(upward, dtype=float), np.asarray(downward, dtype=float)
+    ideal_step = np.asarray(ideal_step, dtype=float)
+    if not upward.size or upward.shape != downward.shape or upward.shape != ideal_step.shape:
+        raise measure.MeasureError(f"{upward.size} upward, {downward.size} downward and {ideal_step.size} ideal samples")
+    if amplitude <= 0:
+        raise measure.MeasureError("the split needs the upward step's amplitude, above zero")
+    drift = (upward + downward) / 2
+    proportional = (upward - downward) / (2 * amplitude) - ideal_step
+    return drift, proportional
+
+
+def pair_figures(upward_run, downward_run, vcm, amplitude, samples=SAMPLES):
+    """Figures of an upward and a downward step run; each run is (time, vout, supply)."""
+    up, up_measured, ideal = figures(*upward_run, vcm, amplitude, samples)
+    down, down_measured, _ = figures(*downward_run, vcm, -amplitude, samples)
+    drift, proportional = split(up_measured, down_measured, amplitude, ideal / amplitude)
+    result = {"offset_mv": up["offset_mv"], "idd_ua": up["idd_ua"], "error_pct": up["error_pct"],
+              "negative_error_pct": down["error_pct"], "drift_mv": float(np.max(np.abs(drift))) * 1e3,
+              "proportional_pct": float(np.max(np.abs(proportional))) * 100}
+    table = np.column_stack((up_measured, down_measured, ideal, drift, proportional))
+    return result, table
+
+
+def simulate(header, netlist, amplitude, samples):
+    """One run in its own folder; returns the process, to be waited for by finish()."""
+    folder = Path("up" if amplitude > 0 else "down" if amplitude < 0 else "zero")
+    folder.mkdir(exist_ok=True)
+    prepare(folder)
+    (folder / "step.txt").unlink(missing_ok=True)
+    return folder, bench.start(folder / "step.cir", deck(header, netlist, amplitude, samples))
+
+
+def finish(folder, process):
+    bench.wait(folder / "step.cir", process)
+    return measure.read_wrdata(folder / "step.txt", 3)
+
+
+def e1_levels(time, e1_out, vcm, samples=SAMPLES):
+    """P4 of each frame after the step (E1's output at the end of T4, read as vcm less the level),
+    less that of the frame before, so that the output chain's gain can be told from E1's."""
+    ends = [frame_start(frame) + 39.9 * TICK for frame in range(STEP_FRAME - 1, STEP_FRAME + samples)]
+    levels = vcm - measure.sample(time, e1_out, ends)
+    return levels[1:] - levels[0]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="step response of the whole filter")
-    parser.add_argument("--amplitude", type=float, default=0.2, help="step in volts; 0 runs the drift check")
+    parser = argparse.ArgumentParser(description="step response of the whole filter, upward and downward at once")
+    parser.add_argument("--amplitude", type=float, default=0.2, help="step in volts; 0 runs the zero-input drift alone")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="output samples after the step (a short run times the bench)")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.samples <= SAMPLES:
         sys.exit(f"step: --samples must be 1 to {SAMPLES}")
+    if arguments.amplitude < 0:
+        sys.exit("step: --amplitude is the upward step; the downward one of the same size runs beside it")
     header, netlist, _, vcm = bench.environment("step")
-    link_sequencer()
-    Path("step.txt").unlink(missing_ok=True)
-    bench.ngspice("step.cir", deck(header, netlist, arguments.amplitude, arguments.samples))
-    time, (vout, supply) = measure.read_wrdata("step.txt", 2)
-    result, measured, ideal = figures(time, vout, supply, vcm, arguments.amplitude, arguments.samples)
+    amplitudes = [arguments.amplitude, -arguments.amplitude] if arguments.amplitude else [0.0]
+    runs = [simulate(header, netlist, amplitude, arguments.samples) for amplitude in amplitudes]
+    waveforms, e1 = [], []
+    for folder, process in runs:
+        time, (vout, supply, e1_out) = finish(folder, process)
+        waveforms.append((time, vout, supply))
+        e1.append(e1_levels(time, e1_out, vcm, arguments.samples))
+
     with open("samples.csv", "w") as table:
-        table.write("frame,measured_v,ideal_v\n")
-        for frame, (got, wanted) in enumerate(zip(measured, ideal)):
-            table.write(f"{frame},{got:.6e},{wanted:.6e}\n")
+        if arguments.amplitude:
+            result, rows = pair_figures(*waveforms, vcm, arguments.amplitude, arguments.samples)
+            rows = np.column_stack([rows] + e1)
+            table.write("frame,upward_v,downward_v,ideal_v,drift_v,proportional,e1_upward_v,e1_downward_v\n")
+        else:
+            result, measured, ideal = figures(*waveforms[0], vcm, 0.0, arguments.samples)
+            rows = np.column_stack((measured, ideal, e1[0]))
+            table.write("frame,measured_v,ideal_v,e1_v\n")
+        for frame, row in enumerate(rows):
+            table.write(",".join([str(frame)] + [f"{value:.6e}" for value in row]) + "\n")
+
     print("idd_ua leaves out the sequencer logic, which runs in d_cosim")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")

@@ -48,3 +48,58 @@ def test_short_run_fails():
     keep = time < step.STOP_TIME / 2
     with pytest.raises(measure.MeasureError):
         step.figures(time[keep], vout[keep], supply[keep], 0.6, 0.2)
+
+
+def test_split_known_drift_and_gain():
+    ideal = mapping.step_response(48)
+    drift = 0.001 * (1 - np.exp(-np.arange(48) / 10))
+    upward = drift + 0.2 * ideal * 0.99
+    downward = drift - 0.2 * ideal * 0.99
+    found_drift, proportional = step.split(upward, downward, 0.2, ideal)
+    assert np.allclose(found_drift, drift, atol=1e-12)
+    assert np.allclose(proportional, -0.01 * ideal, atol=1e-12)
+
+
+def test_split_catches_swapped_runs_and_wrong_amplitude():
+    ideal = mapping.step_response(48)
+    _, proportional = step.split(-0.2 * ideal, 0.2 * ideal, 0.2, ideal)
+    assert np.max(np.abs(proportional)) > 1.5
+    _, proportional = step.split(0.2 * ideal, -0.2 * ideal, 0.1, ideal)
+    assert np.max(np.abs(proportional)) > 0.9
+
+
+def test_split_refuses_missing_samples_and_no_amplitude():
+    ideal = mapping.step_response(48)
+    with pytest.raises(measure.MeasureError):
+        step.split(0.2 * ideal[:47], -0.2 * ideal, 0.2, ideal)
+    with pytest.raises(measure.MeasureError):
+        step.split([], [], 0.2, [])
+    with pytest.raises(measure.MeasureError):
+        step.split(0.2 * ideal, -0.2 * ideal, 0.0, ideal)
+
+
+def test_pair_figures_from_waveforms():
+    time, up, supply = waveform(0.2)
+    _, down, _ = waveform(-0.2)
+    result, table = step.pair_figures((time, up + 0.002 * (time > step.read_instant(step.STEP_FRAME - 1) + step.TICK), supply),
+                                      (time, down + 0.002 * (time > step.read_instant(step.STEP_FRAME - 1) + step.TICK), supply), 0.6, 0.2)
+    assert result["drift_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert result["proportional_pct"] == pytest.approx(0, abs=1e-6)
+    assert result["error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert result["negative_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert table.shape == (48, 5)
+
+
+def test_pair_figures_worst_of_each_direction():
+    time, up, supply = waveform(0.2)
+    _, down, _ = waveform(-0.2)
+    later = time > step.read_instant(step.STEP_FRAME - 1) + step.TICK
+    result = step.pair_figures((time, up + 0.004 * later, supply), (time, down + 0.002 * later, supply), 0.6, 0.2)[0]
+    assert result["error_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert result["negative_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert result["drift_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert result["proportional_pct"] == pytest.approx(0.5, abs=1e-6)
+    result = step.pair_figures((time, up + 0.002 * later, supply), (time, down + 0.004 * later, supply), 0.6, 0.2)[0]
+    assert result["error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert result["negative_error_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert result["proportional_pct"] == pytest.approx(0.5, abs=1e-6)
