@@ -15,10 +15,10 @@ xr3 vc vc en en_b vdd 0 tgate_reset
 xr4 vc vc en en_b vdd 0 tgate_reset
 
 xpd in sum sum_b bus bus_b vdd 0 plate_driver
-xs1 vc vc sum sum_b vdd 0 tgate_sum
-xs2 vc vc sum sum_b vdd 0 tgate_sum
-xs3 vc vc sum sum_b vdd 0 tgate_sum
-xs4 vc vc sum sum_b vdd 0 tgate_sum
+xs1 vc vc sum sum_b vdd 0 0 tgate_sum
+xs2 vc vc sum sum_b vdd 0 0 tgate_sum
+xs3 vc vc sum sum_b vdd 0 0 tgate_sum
+xs4 vc vc sum sum_b vdd 0 0 tgate_sum
 xb1 vc vc bus bus_b vdd 0 tgate_bus
 xb2 vc vc bus bus_b vdd 0 tgate_bus
 xb3 vc vc bus bus_b vdd 0 tgate_bus

@@ -9,22 +9,22 @@ vctl ctl 0 pulse(0 {vdd} 200n 1n 1n 1u 4u)
 xdrive0 ctl en0 en_b0 late0 late_b0 vdd 0 plate_driver
 va0 a0 0 {vcm}
 vb0 b0 0 {vcm}
-xtgate_sum1 a0 b0 en0 en_b0 vdd 0 tgate_sum1
+xtgate_sum1 a0 b0 en0 en_b0 vdd 0 0 tgate_sum1
 
 xdrive1 ctl en1 en_b1 late1 late_b1 vdd 0 plate_driver
 va1 a1 0 {vcm}
 vb1 b1 0 {vcm}
-xtgate_sum2 a1 b1 en1 en_b1 vdd 0 tgate_sum2
+xtgate_sum2 a1 b1 en1 en_b1 vdd 0 0 tgate_sum2
 
 xdrive2 ctl en2 en_b2 late2 late_b2 vdd 0 plate_driver
 va2 a2 0 {vcm}
 vb2 b2 0 {vcm}
-xtgate_sum3 a2 b2 en2 en_b2 vdd 0 tgate_sum3
+xtgate_sum3 a2 b2 en2 en_b2 vdd 0 0 tgate_sum3
 
 xdrive3 ctl en3 en_b3 late3 late_b3 vdd 0 plate_driver
 va3 a3 0 {vcm}
 vb3 b3 0 {vcm}
-xtgate_sum a3 b3 en3 en_b3 vdd 0 tgate_sum
+xtgate_sum a3 b3 en3 en_b3 vdd 0 0 tgate_sum
 
 xdrive4 ctl en4 en_b4 late4 late_b4 vdd 0 plate_driver
 va4 a4 0 {vcm}
@@ -34,7 +34,7 @@ xtgate_reset a4 b4 en4 en_b4 vdd 0 tgate_reset
 xdrive5 ctl en5 en_b5 late5 late_b5 vdd 0 plate_driver
 va5 a5 0 {vcm}
 vb5 b5 0 {vcm}
-xtgate_small a5 b5 en5 en_b5 vdd 0 tgate_small
+xtgate_small a5 b5 en5 en_b5 vdd 0 0 tgate_small
 
 xdrive6 ctl en6 en_b6 late6 late_b6 vdd 0 plate_driver
 va6 a6 0 {vcm}

@@ -14,35 +14,35 @@ vhi hi 0 {vcm+0.4}
 vlo lo 0 {vcm-0.4}
 
 * CD1, summing plates at E1's virtual ground
-xcd1_1 cd1_1 vc 0 vdd vdd 0 tgate_sum1
+xcd1_1 cd1_1 vc 0 vdd vdd 0 0 tgate_sum1
 vcd1_1 cd1_1 vc 0
-xcd1_2 cd1_2 vc 0 vdd vdd 0 tgate_sum2
+xcd1_2 cd1_2 vc 0 vdd vdd 0 0 tgate_sum2
 vcd1_2 cd1_2 vc 0
-xcd1_3 cd1_3 vc 0 vdd vdd 0 tgate_sum3
+xcd1_3 cd1_3 vc 0 vdd vdd 0 0 tgate_sum3
 vcd1_3 cd1_3 vc 0
-xcd1_4 cd1_4 vc 0 vdd vdd 0 tgate_sum
+xcd1_4 cd1_4 vc 0 vdd vdd 0 0 tgate_sum
 vcd1_4 cd1_4 vc 0
 xcd1 cd1_1 cd1_2 cd1_3 cd1_4 hi lo hi lo cd1_array
 
 * CD2, summing plates at E2's virtual ground
-xcd2_1 cd2_1 vc 0 vdd vdd 0 tgate_sum
+xcd2_1 cd2_1 vc 0 vdd vdd 0 0 tgate_sum
 vcd2_1 cd2_1 vc 0
-xcd2_2 cd2_2 vc 0 vdd vdd 0 tgate_sum
+xcd2_2 cd2_2 vc 0 vdd vdd 0 0 tgate_sum
 vcd2_2 cd2_2 vc 0
-xcd2_3 cd2_3 vc 0 vdd vdd 0 tgate_sum
+xcd2_3 cd2_3 vc 0 vdd vdd 0 0 tgate_sum
 vcd2_3 cd2_3 vc 0
-xcd2_4 cd2_4 vc 0 vdd vdd 0 tgate_sum
+xcd2_4 cd2_4 vc 0 vdd vdd 0 0 tgate_sum
 vcd2_4 cd2_4 vc 0
 xcd2 cd2_1 cd2_2 cd2_3 cd2_4 hi lo hi lo cd2_array
 
 * CD4, summing plates at E4's virtual ground
-xcd4_1 cd4_1 vc 0 vdd vdd 0 tgate_small
+xcd4_1 cd4_1 vc 0 vdd vdd 0 0 tgate_small
 vcd4_1 cd4_1 vc 0
-xcd4_2 cd4_2 vc 0 vdd vdd 0 tgate_small
+xcd4_2 cd4_2 vc 0 vdd vdd 0 0 tgate_small
 vcd4_2 cd4_2 vc 0
-xcd4_3 cd4_3 vc 0 vdd vdd 0 tgate_small
+xcd4_3 cd4_3 vc 0 vdd vdd 0 0 tgate_small
 vcd4_3 cd4_3 vc 0
-xcd4_4 cd4_4 vc 0 vdd vdd 0 tgate_small
+xcd4_4 cd4_4 vc 0 vdd vdd 0 0 tgate_small
 vcd4_4 cd4_4 vc 0
 xcd4 cd4_1 cd4_2 cd4_3 cd4_4 hi lo hi lo cd4_array
 
@@ -62,7 +62,7 @@ vci4_4 ci4_4 lo 0
 xcap_ci4_4 ci4_4 lo cap_ci4
 
 * C3a, E3's side at E3's virtual ground from T until T4
-xc3a c3a vc 0 vdd vdd 0 tgate_small
+xc3a c3a vc 0 vdd vdd 0 0 tgate_small
 vc3a c3a vc 0
 xcap_c3a c3a hi cap_unit
 

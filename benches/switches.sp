@@ -10,7 +10,7 @@ voff off 0 0
 vmid mid 0 {vcm}
 vsig sig mid 0
 vt1 sig t1 1m
-xsum t1 sig on off vdd 0 tgate_sum
+xsum t1 sig on off vdd 0 0 tgate_sum
 vt2 sig t2 1m
 xbus t2 sig on off vdd 0 tgate_bus
 vt3 sig t3 1m
@@ -24,17 +24,17 @@ xclk ctl clk vdd 0 sg13g2_inv_1
 xdrv ctl en en_b vdd 0 reset_driver
 vvg vg 0 {vcm}
 vbus busp 0 {vcm}
-xsw plate vg en en_b vdd 0 tgate_sum
+xsw plate vg en en_b vdd 0 0 tgate_sum
 xcap plate busp cap_unit
 
 * opened by plate_driver with four switches on its outputs
 xpd ctl psum psum_b pbus pbus_b vdd 0 plate_driver
 vvg2 vg2 0 {vcm}
-xsw2 plate2 vg2 psum psum_b vdd 0 tgate_sum
+xsw2 plate2 vg2 psum psum_b vdd 0 0 tgate_sum
 xcap2 plate2 busp cap_unit
-xld1 vg2 vg2 psum psum_b vdd 0 tgate_sum
-xld2 vg2 vg2 psum psum_b vdd 0 tgate_sum
-xld3 vg2 vg2 psum psum_b vdd 0 tgate_sum
+xld1 vg2 vg2 psum psum_b vdd 0 0 tgate_sum
+xld2 vg2 vg2 psum psum_b vdd 0 0 tgate_sum
+xld3 vg2 vg2 psum psum_b vdd 0 0 tgate_sum
 
 .control
 dc vsig -0.4 0.4 5m

@@ -7,7 +7,8 @@
 
 xbias vdd vss ibias_e1 ibias_e2 ibias_e3 ibias_e4 ibias_e5 bias
 
-xe1 vdd vss vcm vin ibias_e1 e1_amp_out e1_out e1_sum e4_out
+* the slice's vss_replica joins vss here
+xe1 vdd vss vcm vin ibias_e1 e1_amp_out e1_out e1_sum e4_out vss
 + c1_rst c1_rst_b cin_sum cin_sum_b cin_vcm cin_vcm_b cin_vin cin_vin_b
 + ci4_1 ci4_1_b ci4_2 ci4_2_b ci4_3 ci4_3_b ci4_4 ci4_4_b
 + sum1 sum1_b bus1 bus1_b sum2 sum2_b bus2 bus2_b sum3 sum3_b bus3 bus3_b sum4 sum4_b bus4 bus4_b

@@ -10,10 +10,10 @@ xe2 vdd vss vcm e2_sum e2_out ibias_e2 ota_e2
 xc2 e2_sum e2_out cap_unit
 xc2_reset e2_out e2_sum e2_rst e2_rst_b vdd vss tgate_reset
 xcd2 e2_top1 e2_top2 e2_top3 e2_top4 e2_bottom1 e2_bottom2 e2_bottom3 e2_bottom4 cd2_array
-xcd2_sum1 e2_top1 e2_sum sum1 sum1_b vdd vss tgate_sum
-xcd2_sum2 e2_top2 e2_sum sum2 sum2_b vdd vss tgate_sum
-xcd2_sum3 e2_top3 e2_sum sum3 sum3_b vdd vss tgate_sum
-xcd2_sum4 e2_top4 e2_sum sum4 sum4_b vdd vss tgate_sum
+xcd2_sum1 e2_top1 e2_sum sum1 sum1_b vdd vss vss tgate_sum
+xcd2_sum2 e2_top2 e2_sum sum2 sum2_b vdd vss vss tgate_sum
+xcd2_sum3 e2_top3 e2_sum sum3 sum3_b vdd vss vss tgate_sum
+xcd2_sum4 e2_top4 e2_sum sum4 sum4_b vdd vss vss tgate_sum
 xcd2_bus1 e2_bottom1 e1_out bus1 bus1_b vdd vss tgate_bus
 xcd2_bus2 e2_bottom2 e1_out bus2 bus2_b vdd vss tgate_bus
 xcd2_bus3 e2_bottom3 e1_out bus3 bus3_b vdd vss tgate_bus
@@ -22,12 +22,12 @@ xcd2_bus4 e2_bottom4 e1_out bus4 bus4_b vdd vss tgate_bus
 * E4, second difference against CD4's memory
 xe4 vdd vss vcm e4_sum e4_out ibias_e4 ota_e4
 xc4 e4_sum e4_out cap_e4_unit
-xc4_reset e4_out e4_sum e4_rst e4_rst_b vdd vss tgate_small
+xc4_reset e4_out e4_sum e4_rst e4_rst_b vdd vss vss tgate_small
 xcd4 e4_top1 e4_top2 e4_top3 e4_top4 e4_bottom1 e4_bottom2 e4_bottom3 e4_bottom4 cd4_array
-xcd4_sum1 e4_top1 e4_sum sum1 sum1_b vdd vss tgate_small
-xcd4_sum2 e4_top2 e4_sum sum2 sum2_b vdd vss tgate_small
-xcd4_sum3 e4_top3 e4_sum sum3 sum3_b vdd vss tgate_small
-xcd4_sum4 e4_top4 e4_sum sum4 sum4_b vdd vss tgate_small
+xcd4_sum1 e4_top1 e4_sum sum1 sum1_b vdd vss vss tgate_small
+xcd4_sum2 e4_top2 e4_sum sum2 sum2_b vdd vss vss tgate_small
+xcd4_sum3 e4_top3 e4_sum sum3 sum3_b vdd vss vss tgate_small
+xcd4_sum4 e4_top4 e4_sum sum4 sum4_b vdd vss vss tgate_small
 xcd4_bus1 e4_bottom1 e2_out bus1 bus1_b vdd vss tgate_bus
 xcd4_bus2 e4_bottom2 e2_out bus2 bus2_b vdd vss tgate_bus
 xcd4_bus3 e4_bottom3 e2_out bus3 bus3_b vdd vss tgate_bus
@@ -38,7 +38,7 @@ xe3 vdd vss vcm e3_sum e3_out ibias_e3 ota_e3
 xc3b e3_sum e3_out cap_unit
 xc3b_reset e3_out e3_sum e3_rst e3_rst_b vdd vss tgate_reset
 xc3a c3a_top c3a_bottom cap_unit
-xc3a_sum c3a_top e3_sum c3a_sum c3a_sum_b vdd vss tgate_small
+xc3a_sum c3a_top e3_sum c3a_sum c3a_sum_b vdd vss vss tgate_small
 xc3a_bus c3a_bottom e1_out c3a_bus c3a_bus_b vdd vss tgate_bus
 
 * output

@@ -22,9 +22,3 @@ C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=vdd}
 T {p 1.31 times n: at l=0.3u the two channels' opening charges cancel at tt, ss_cold and ff_hot, so no dummies} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4 l=0.13u w=0.51u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l24 sig_type=std_logic lab=b}
-C {lab_pin.sym} 20 630 0 1 {name=l25 sig_type=std_logic lab=b}
-C {lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {held off on the summing side only, 1.46 times n: nets the off leakage into the summing node to zero at ff_hot; the plate floats at vcm +-0.4 v, where a second one would draw more than it cancels} 60 590 0 0 0.2 0.2 {}
