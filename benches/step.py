@@ -50,7 +50,9 @@ vvcm vcm_source 0 pwl(0 0 {ramp} {{vcm}})
 rvcm vcm_source vcm 1k
 vin in_source 0 pwl(0 0 {ramp} {{vcm}} {step} {{vcm}} {step_end} {{vcm + {amplitude}}})
 rin in_source vin 10k
-vclk clk_source 0 pulse(0 {{vdd}} {clock_delay} 2n 2n {clock_high} {tick})
+* 10 ns edges, shifted to cross mid-rail on the half tick. ngspice regrows its step after every
+* pulse corner, in fewer points after a 10 ns edge than after a 2 ns one
+vclk clk_source 0 pulse(0 {{vdd}} {{{clock_delay} - 4n}} 10n 10n {{{clock_high} - 8n}} {tick})
 rclk clk_source clk 100
 cclk clk 0 20f
 vrst rst_source 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
@@ -66,6 +68,7 @@ set xtrtol=7
 save v(vout) vsupply#branch
 tran 0.2u {stop} uic
 wrdata step.txt v(vout) vsupply#branch
+rusage all
 .endc
 .end
 """
