@@ -60,7 +60,8 @@ Smooth clock sources broke the co-simulation
 To save time points, the bench clock was tried as a sine and as a tanh-shaped B source with
 9 ns edges. Both failed: the sine sat on the bridge threshold and the B source let ngspice
 step back after Icarus had accepted an event ("time reversal in Icarus Shim VPI"). The bench
-keeps a pulse source with 2 ns edges through 100 Ohm, whose corners are breakpoints.
+keeps a pulse source through 100 Ohm, whose corners are breakpoints (its edges are given in
+'Time points of the step bench').
 
 Step bench CPU time
 -------------------
@@ -1340,3 +1341,88 @@ ss_cold rose from 0.86% to 1.72%, still inside its 2%, and was not traced in thi
 mismatch samples read +0.69 mV to +0.85 mV, and E1's least margin over them 72.68 deg. A scratch
 ``step_drift`` run at tt on the same tree drifted 1.57 mV, rising from -0.04 mV to +1.57 mV at
 sample 42, against its 1 mV target.
+
+Time points of the step bench
+-----------------------------
+
+The figures below come from short runs of ``step`` with ``--samples 3`` (7.11 frames from the
+start: two of reset, two before the step and three after it), made with ``signoff sim`` at each
+corner on the extracted E1 slice, from a scratch copy of the configuration that differs in that
+option only. The deck's control block ends with ``rusage all``, so every step log now gives the
+analysis time, the accepted and rejected time points and the Newton iterations.
+
+At tt with the former 2 ns clock edges the run took 414 s of analysis, of which 368 s went into
+loading the devices, 22 s into factoring and 8 s into solving. It accepted 25,634 time points,
+rejected 6,581 and took 95,657 Newton iterations. A tick without a control change costs about 52
+points, half after the rising and half after the falling clock edge. At every pulse corner ngspice
+cuts its step to a tenth of the last one and then at most doubles it, so each corner costs about
+ten points of regrowth. A tick in which the sequencer changes a control costs about 180 points,
+about 120 of them in the 3 ns in which the phase drivers switch, in steps of 5 ps to 40 ps. About
+twelve of the forty ticks of a frame change a control, and they take 60% of the points.
+
+Each candidate was tried alone on the bench of c0fc0f2 (short run, tt, extracted slice):
+
+=======================================  ========  ========  ==========  ========  ===============
+change                                   accepted  rejected  iterations  analysis  largest change
+=======================================  ========  ========  ==========  ========  ===============
+none                                     25,634    6,581     95,657      414 s     -
+clock edges 10 ns                        22,980    5,288     86,126      352 s     0.0098 mV
+clock edges 20 ns                        23,149    5,858     88,356      408 s     0.0104 mV
+clock edges 10 ns, high for 150 ns       23,910    5,876     89,902      461 s     0.0100 mV
+largest step 1 us instead of 0.2 us      24,814    6,399     93,916      413 s     0.0083 mV
+bridge edges 0.2 ns instead of 1 ns      25,423    6,152     92,587      404 s     0.369 mV
+``chgtol`` 1e-13 instead of 1e-14        16,249    2,763     60,003      242 s     0.044 mV
+=======================================  ========  ========  ==========  ========  ===============
+
+The last column is the largest change of ``offset_mv`` or of a frame in ``samples.csv``. The bench
+clock now has 10 ns edges through the same 100 Ohm, shifted so that they still cross mid-rail on
+the half tick. The clock reaches only the sequencer's input bridge, which takes the crossing at the
+first time point beyond it (up to 3.5 ns late with 10 ns edges), and this delays every control of
+the tick alike. Longer edges, a short high time, which puts the falling edge into the regrowth
+after the rising one, and a larger largest step saved less or nothing. ``itl4`` of 30 on top of the
+10 ns edges gave the same time points, the same iterations and the same figures, so no point is
+rejected for want of convergence and every rejection comes from the truncation error.
+
+``chgtol`` of 1e-13 would save 42% of the analysis time, but it moved the samples by 0.044 mV.
+The short steps while the drivers switch are what hold the charge figures, so ``chgtol`` stays at
+its default.
+
+The bridges' edges are not a matter of run time. With 0.2 ns edges the offset before the step
+moved from -0.330 mV to +0.039 mV at tt and the samples by up to 0.045 mV, so the output depends
+on the edge that reaches the phase drivers at the level of 0.4 mV. The bridges keep the XSPICE
+default of 1 ns. In silicon the sequencer's flip-flops will drive the phase drivers with their own
+edges, which this bench does not model, and the cause of the dependence was not traced.
+
+Any change of the time grid moves these figures by about 0.01 mV. The deck writes the clock times
+as expressions, which round differently from the literal times of the trial, and the two runs of
+the same 10 ns edges differ by 0.014 mV in the second sample at tt. The 0.01 mV by which the
+figures are compared is thus the resolution of this bench at reltol 1e-4.
+
+Short runs of the bench with 2 ns and with 10 ns clock edges (extracted slice, ``signoff sim``,
+three samples, seconds a frame from the least loaded run of each). The 10 ns figures at tt and
+ss_cold are also those of reruns with ``itl4`` of 30, which were identical point for point:
+
+=======================================  ==========  ==========  ==========
+figure                                   tt          ss_cold     ff_hot
+=======================================  ==========  ==========  ==========
+accepted points, 2 ns edges              25,634      24,687      25,219
+accepted points, 10 ns edges             22,944      22,836      23,788
+rejected points, 2 ns edges              6,581       6,392       6,540
+rejected points, 10 ns edges             5,268       5,413       5,879
+iterations, 2 ns edges                   95,657      92,857      94,702
+iterations, 10 ns edges                  85,951      86,037      89,339
+s a frame, 2 ns edges                    58.2        56.4        58.6
+s a frame, 10 ns edges                   54.1        51.9        60.2
+offset_mv, 2 ns edges                    -0.3302     -0.0527     -1.7300
+offset_mv, 10 ns edges                   -0.3204     -0.0515     -1.7312
+largest change of a sample               0.0079 mV   0.0007 mV   0.0085 mV
+=======================================  ==========  ==========  ==========
+
+The analysis time of one and the same run varied by up to 26% with the load of the shared machine
+(at tt, 385 s and 486 s for the identical 85,951 iterations of the 10 ns edges, and 414 s and
+497 s for the 95,657 of the 2 ns edges), so the iterations measure the change: 10.1% fewer at tt, 7.3% at
+ss_cold and 5.7% at ff_hot. Run side by side at tt, the two took 69.9 s and 65.1 s a frame. The
+52-frame run therefore still needs about 47 to 56 minutes a corner, and eight whole-filter runs do
+not fit 120 minutes with two at once. The time of the step runs stays an open item, and the
+remaining cost is the drivers' switching, which holds the charge figures at reltol 1e-4. No
+48-sample run was made with the new edges.
