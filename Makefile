@@ -49,14 +49,18 @@ pytest:
 step: all
 	signoff sim signoff/vetmux_biquad.toml step --corner tt --at vdd=1.2 --at vcm=0.6
 
-# zero input at one corner, outside CI, against which the step pair's split of the drift is checked
+# zero input at one corner and supply, outside CI, against which the step pair's split of the drift
+# is checked; the supply is named so that the low-supply row does not add a run
 CORNER ?= tt
+VDD ?= 1.2
+VCM ?= 0.6
 step-zero: all
-	signoff sim records/records.toml step_zero --corner $(CORNER) --samples 0 --out build/records/step_zero_$(CORNER)
+	signoff sim records/records.toml step_zero --corner $(CORNER) --at vdd=$(VDD) --at vcm=$(VCM) --samples 0 \
+	  --out build/records/step_zero_$(CORNER)_$(VDD)
 
 # the drift after reset in eight fixed-seed mismatch samples at tt, outside CI (eight runs of about an hour)
 drift-mismatch: all
-	signoff sim records/records.toml step_zero --corner tt --samples 8 -j 8 --out build/records/drift_mismatch
+	signoff sim records/records.toml step_zero --corner tt --at vdd=1.2 --at vcm=0.6 --samples 8 -j 8 --out build/records/drift_mismatch
 
 # crossings of the ranges, outside CI: each block's shortest bench once at each crossing, two at a time
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
