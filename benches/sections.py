@@ -75,10 +75,7 @@ def figures(time, e1_out, e4_out, vcm, frames=FRAMES):
 def main():
     header, netlist, _, vcm = bench.environment("sections")
     step.prepare(".")
-    text = step.deck(header, netlist, 0.0, 2)
-    saved = " ".join(f"v({node})" for node in NODES)
-    text = text.replace("save v(vout) vsupply#branch", f"save {saved}")
-    text = text.replace("wrdata step.txt v(vout) vsupply#branch", f"wrdata sections.txt {saved}")
+    text = step.deck(header, netlist, 0.0, 2, saved=[f"v({node})" for node in NODES], output="sections.txt")
     bench.ngspice("sections.cir", text)
     try:
         time, (e1_out, _, e4_out) = measure.read_wrdata("sections.txt", len(NODES))

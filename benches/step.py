@@ -67,15 +67,18 @@ xload vout 0 cap_cmim w=57.6u l=57.6u
 * the sequencer's A devices would lower trtol to 1 for the whole circuit; the default of 7 moved the
 * output by 0.03 mV and takes a third fewer time points
 set xtrtol=7
-save v(vout) vsupply#branch v(xdut.e1_out)
+save {saved}
 tran 0.2u {stop} uic
-wrdata step.txt v(vout) vsupply#branch v(xdut.e1_out)
+wrdata {output} {saved}
 rusage all
 .endc
 .end
 """
 
-def deck(header, netlist, amplitude, samples=SAMPLES):
+SAVED = ("v(vout)", "vsupply#branch", "v(xdut.e1_out)")
+
+
+def deck(header, netlist, amplitude, samples=SAMPLES, saved=SAVED, output="step.txt"):
     return "\n".join([
         "vetmux-biquad step response",
         f'.include "{header}"',
@@ -83,7 +86,7 @@ def deck(header, netlist, amplitude, samples=SAMPLES):
         f'.include "{ROOT / "spice/core.spice"}"',
         f'.include "{ROOT / "spice/biquad.spice"}"',
         '.include "vetmux_biquad.spice"',
-        BENCH.format(ramp=RAMP, step=STEP_TIME, step_end=STEP_TIME + 100e-9, amplitude=amplitude, clock_delay=TICK / 2 - 1e-9,
+        BENCH.format(saved=" ".join(saved), output=output, ramp=RAMP, step=STEP_TIME, step_end=STEP_TIME + 100e-9, amplitude=amplitude, clock_delay=TICK / 2 - 1e-9,
                      clock_high=TICK / 2 - 2e-9, tick=TICK, release=RESET_RELEASE, release_end=RESET_RELEASE + 10e-9,
                      stop=stop_time(samples)),
     ])
@@ -156,7 +159,7 @@ def simulate(header, netlist, amplitude, samples):
 
 def finish(folder, process):
     bench.wait(folder / "step.cir", process)
-    return measure.read_wrdata(folder / "step.txt", 3)
+    return measure.read_wrdata(folder / "step.txt", len(SAVED))
 
 
 def e1_levels(time, e1_out, vcm, samples=SAMPLES):

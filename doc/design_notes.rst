@@ -1591,3 +1591,48 @@ ss_cold and 5.7% at ff_hot. Run side by side at tt, the two took 69.9 s and 65.1
 not fit 120 minutes with two at once. The time of the step runs stays an open item, and the
 remaining cost is the drivers' switching, which holds the charge figures at reltol 1e-4. No
 48-sample run was made with the new edges.
+
+Drift and proportional error of the step pair
+---------------------------------------------
+
+The upward step passed partly because its error and the drift after reset cancel. The ``step``
+bench now runs a 200 mV step upwards and one downwards side by side, two ngspice runs in their
+own folders, and splits their errors sample by sample. Half their sum is the part that does not
+depend on the step, the drift after reset, and half their difference less the ideal response is
+the part that turns with it, in units of the step. ``drift_after_reset`` holds the first at every
+corner. The low-supply row at ff_hot reads the zero-input run (``step_zero``) itself, which costs
+one run where the pair would take two.
+
+The split was checked against a zero-input run of the same tree at tt (``signoff sim`` of
+``step`` and ``step_zero``, extracted slice, the circuit before the leakage replicas):
+
+=========================================  ===========
+figure (tt)                                value
+=========================================  ===========
+upward step error                          0.676% (1.35 mV, sample 27)
+downward step error                        1.736% (3.47 mV, sample 44)
+drift from the split, worst sample         1.400 mV
+drift with zero input, worst sample        1.571 mV (sample 42)
+split less zero input, worst sample        -0.170 mV (sample 41)
+proportional part, worst sample            -1.048% (sample 45)
+=========================================  ===========
+
+The split reads the drift 0.17 mV low near its peak, inside the 0.2 mV within which it may stand in
+for the zero-input run. The agreement was run at tt only, so the zero-input run at ss_cold and
+ff_hot stays to be made (``make step-zero``).
+
+A least-squares fit of the proportional part to the ideal response and to its sensitivities to a
+common scale of every b_i and of c leaves 0.007% of the step unexplained. It reads a gain of
+-0.70%, b scaled by -0.87% and c by -0.91%, which is the signature of C1 acting about 0.9%
+larger than CIN, CD1_i and the CI4 path. E1's own level at the end of T4 in the same runs gives
+the same fit (-0.68%, -0.87%, -0.91%), and the output chain after E1 (E3, the hold and E5)
+passes E1's level with a gain of 0.99985, so the error is made inside E1's phase charge. On the
+schematic slice an earlier 48-sample pair of runs left only 0.11% once the zero-input run was
+subtracted (section Step error traced to the slice's wiring), so it comes with the drawn slice.
+The extracted capacitors do not show it: C1 with the reset switch's strips and the wiring across
+it totals 752.28 fF against 752.06 fF for CIN, and every drawn unit extracts 0.02% over its drawn
+area. The largest couplings of the summing node in the extracted netlist go to the floating top
+plates of CD1_4, CD1_3, CD1_2 and CD1_1 (12.7, 10.3, 7.2 and 2.4 fF), which carry no charge while
+their plate floats, and to E1's compensation node (2.0 fF, about 0.26% across C1). The cause of
+the remaining 0.6% is not found, so the proportional part stays above the 0.5% aimed at and is
+listed as an open item with its figure.

@@ -192,3 +192,49 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - minor
      - (1 + b_i) / (1 + b_i + CI4 / C1) is used.
      - ``noise`` bench.
+   * - W1
+     - The held-off NMOS nulled the summing-node leakage at ff_hot only: +41.0 pA into E1's summing
+       node at ff, 1.08 V, 70 C, and an offset estimate of +5.21 mV there.
+     - major
+     - Each held-off NMOS on a summing node is replaced by two replicas of the switch, half a
+       supply apart, which copy its junction and gate-edge currents at any supply (+0.10 pA at
+       ff, 1.08 V, 70 C).
+     - ``summing_leakage`` at tt, ss_cold, ff_hot and at ff_hot with 1.08 V; the
+       ``drift_after_reset_low_supply`` row.
+   * - W2
+     - ``leakage`` held every floating plate at vcm, exactly at the null, while the plates float
+       from 50 to 115 mV below vcm to 23 to 53 mV above it at ff_hot.
+     - major
+     - The bench takes each plate's range from a transient and judges the loss at both ends.
+     - ``memory_leakage`` row.
+   * - W3
+     - The offset rows rest on a frame-2 estimate that reads about half the drift after reset.
+     - major
+     - The drift after reset is a row of its own at every corner, read from the step pair, and
+       the offset rows say what the estimate leaves out.
+     - ``drift_after_reset`` and ``drift_after_reset_low_supply``; the zero-input mismatch run
+       (``make drift-mismatch``).
+   * - W4
+     - The memories' kT/C was counted as kT CD.
+     - moderate
+     - Not changed yet: the noise estimate is still being reworked.
+     - ``noise`` row, open.
+   * - W5
+     - The shared CI4 reference is the largest noise item.
+     - major
+     - Not changed yet.
+     - ``noise`` row, open.
+   * - W6
+     - Figures in the open items and in this table were older than the runs that replaced them.
+     - minor
+     - Every figure in the open items names the run that made it.
+     - Reading at each review.
+   * - W7
+     - The upward step passed partly by cancellation of its drift against its response error, and
+       no row held a downward step at tt or ff_hot.
+     - major
+     - The step bench runs both directions and splits their error into the drift and the part
+       proportional to the step (design notes, Drift and proportional error of the step pair).
+       The proportional part, about -1.05% at tt, is traced into E1's phase charge on the drawn
+       slice but not to its cause.
+     - ``step_negative`` at every corner; ``proportional_pct`` printed by ``step``.
