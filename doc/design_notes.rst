@@ -1636,3 +1636,77 @@ plates of CD1_4, CD1_3, CD1_2 and CD1_1 (12.7, 10.3, 7.2 and 2.4 fF), which carr
 their plate floats, and to E1's compensation node (2.0 fF, about 0.26% across C1). The cause of
 the remaining 0.6% is not found, so the proportional part stays above the 0.5% aimed at and is
 listed as an open item with its figure.
+
+Floating plates judged over their range
+---------------------------------------
+
+The ``leakage`` bench is now a command bench. It first runs the whole filter for three frames
+after reset, with the 200 mV step of the step bench arriving in the second, and saves only the
+summing-side plates and the nodes on the far side of their switches (extracted E1 slice, every
+other block from its schematic). For each plate it reads the lowest and highest level while the
+plate's switch is open, from 0.1 us after the opening edge to the next closing one, and the level
+of the switch's far side at those two instants. Each off switch cell is then held at both ends in
+an operating point, and the larger current over one frame of 62.5 us is the plate's charge. The
+CI4 plates and the hold node follow the signal, which three frames after reset do not reach, so
+they are also held at vcm +-0.4 V, as before. Each plate's range, currents and charge are
+printed in the run's log, and ``q_lost_fc`` is the worst plate. A run takes about 4.5 minutes of
+wall time a corner (4 min 27 s at tt, 4 min 47 s at ff_hot, with one other simulation beside it).
+
+The old deck held every memory plate at vcm with its far side at vcm, where the plate-side
+held-off NMOS cancels, and read 0.007 fC to 0.16 fC. On the same design the new bench reads
+0.237 fC at tt and 2.320 fC at ff_hot, and CD2 sets both figures. The schematic plates of CD2,
+CD4 and C3a were thrown 120 mV to 180 mV below vcm when their bus switch opened, and then rose
+by about 3.5 mV a tick at ff_hot while they floated.
+
+The low start of the float comes from the order of the bus switch's gates. ``plate_driver`` drove ``bus`` from ``bus_b``
+through a second inverter, so the NMOS opened about 0.3 ns after the PMOS and its channel and
+overlap charge landed on the floating pair alone. The PMOS to NMOS ratio cannot null this on its
+own. Scratch decks (one CD2 plate with ``tgate_sum``, its bus switch opened by a plate driver that
+also carries two more bus and summing switches, the bus side held at vcm and at vcm +-0.2 V, plate
+read 0.3 us to 0.4 us after opening) gave, in mV from vcm:
+
+===========================  ============================  =========================
+driver, NMOS / PMOS          tt, bus at -0.2 / 0 / +0.2 V  ff_hot, -0.2 / 0 / +0.2 V
+===========================  ============================  =========================
+bus after bus_b, 240 / 360   -178 / -183 / +14             -185 / -199 / -139
+bus after bus_b, 240 / 840   -55 / -16 / +240              -52 / -23 / +107
+bus beside bus_b, 240 / 240  -39 / -40 / +21               -36 / -25 / +53
+bus beside bus_b, 280 / 300  -21 / -17 / +47               -18 / 0 / +80
+bus beside bus_b, 240 / 360  +72 / +91 / +150              +84 / +120 / +186
+===========================  ============================  =========================
+
+Adding the drawn slice's plate capacitance to ground (175 fF on the summing plate and 89 fF on the
+bus plate, as extracted for CD1_1) roughly halves every figure without moving the null. As a
+trial, ``bus`` was driven from ``d2`` by a ``sg13g2_buf_8`` beside the ``sg13g2_inv_8`` that
+drives ``bus_b``, so that the two gates switch within 0.1 ns of each other, with ``tgate_bus`` at
+280 um of NMOS and 300 um of PMOS, the same total width. The slice was redrawn and signed off
+(DRC, LVS and its margin row), and E1 kept its margin and settling (76.21 deg and 4.133 us at
+ss_cold, 70.36 deg and 3.176 us at ff_hot, extracted slice).
+
+The ranges and charges read as follows before the trial and with it (``leakage``, circuit before
+the leakage replicas, largest of each group; ranges in mV from vcm, charge in fC):
+
+=====  ===================  ===================  ===================  ===================
+group  tt before            tt after             ff_hot before        ff_hot after
+=====  ===================  ===================  ===================  ===================
+CD1    -81 to +27, 0.133    -79 to -18, 0.077    -59 to +50, 1.066    -58 to -7, 1.005
+CD2    -127 to -79, 0.237   -30 to -16, 0.018    -130 to +17, 2.320   -27 to +48, 1.018
+CD4    -121 to -91, 0.056   -32 to -18, 0.005    -122 to +21, 0.541   -27 to +58, 0.320
+C3a    -165 to -137, 0.078  -80 to -69, 0.033    -183 to -36, 0.775   -75 to +15, 0.349
+CI4    0.018                0.018                0.162                0.163
+hold   0.013                0.013                0.160                0.160
+=====  ===================  ===================  ===================  ===================
+
+The trial met ``memory_leakage`` at tt and at ss_cold (0.026 fC) but missed it at ff_hot by a
+factor of 4 (1.018 fC), and at ff_hot with 1.08 V it read 1.646 fC, set by the hold node and the
+CI4 plates at the ends of the swing. At ff_hot the schematic CD2 and CD4 plates still rise by
+about 75 mV while they float, because the bus switch's off PMOS pushes several hundred pA into
+the bus plate. The drawn slice couples each CD1 bus plate to E1's output (about 17% of a step of
+E1's output reaches it while it floats), so the CD1 plates follow the step's first frame down.
+The trial also cost offset: ``sections`` at tt read +1.435 mV against +0.763 mV before it (both
+on the circuit before the leakage replicas), and the eight mismatch samples +1.30 mV to +1.55 mV.
+With ``bus`` from the faster buffer the bus switch closes 0.07 ns before the summing switch
+instead of after it, which is a likely cause that was not traced. The trial was therefore not
+kept, and the driver and ``tgate_bus`` stay as they were. The core's CD2, CD4 and C3a plates have
+no plate capacitance to ground in the schematic, while the drawn slice has 90 fF to 400 fF a
+plate, so the schematic overstates their kick; estimated loads for them are not added yet.
