@@ -1384,6 +1384,12 @@ vcm sits at mid-supply, as it does at every corner. They carry no channel curren
 charge, so the switch itself, its on-resistance, its opening charge and its driver are
 unchanged.
 
+Each PMOS replica has its own n-well on the summing node. The junction between that well and the
+substrate, reverse biased by vcm, is not part of the MOS model and is not extracted, so its
+current out of the summing node is missing from every figure above. It is of the same kind as
+the NMOS drain junction that the replicas leave uncancelled, and its size has not been estimated;
+it stands as an open item.
+
 Each summing-node cell (``tgate_sum``, ``tgate_sum1`` to ``tgate_sum3``, ``tgate_small`` and
 ``tgate_c1_reset``) now holds the two replicas in place of its summing-side held-off NMOS. The
 held-off NMOS on the plate side of ``tgate_sum``, ``tgate_sum1`` to ``tgate_sum3`` and

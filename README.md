@@ -54,15 +54,21 @@ not built.
 E1's offset no longer reaches the output through CI4: CI4 is four capacitors, each auto-zeroed on
 E1's summing node while E1 is in unity gain in phase T. The switches on the summing nodes have no
 dummies, and their PMOS is 1.25 times as wide as their NMOS, which nulls the opening charge of a
-narrow gate at every corner. A held-off NMOS beside every such switch cancels its off-state
-leakage into the summing node at ff_hot. C1's reset switch has its own cell with a wider PMOS,
-nulled on the drawn slice, because between E1's output and its summing node the 1.25 ratio left
-2.7 mV on E1's output in every frame. The CI4 switch is narrow, because the floating plates lose
-charge by gate-edge tunnelling in proportion to width. The offset estimate meets 1 mV at tt and
-misses it at ss_cold and ff_hot by about 0.35 mV, and the drift after reset reads 1.57 mV at tt
-(scratch run of `step_drift`). The noise estimate misses 200 uV at every corner after six recorded
-design points. The E1 slice is drawn, DRC clean and LVS matched, and signs off on its own
-configuration.
+narrow gate at every corner. Beside every switch on E1's summing node sit two leakage replicas of
+it, a PMOS with its gate and well on the node and an NMOS with its gate on the node, whose
+diffusions lie half a supply away. They copy the off switch's junction and gate-edge currents
+with the opposite sign, so the null holds at 1.08 V as well as at 1.32 V. C1's reset switch has
+its own cell with a wider PMOS, nulled on the drawn slice, and the CI4 switch is narrow, because
+the floating plates lose charge by gate-edge tunnelling in proportion to width.
+
+The step bench runs an upward and a downward 200 mV step side by side and splits their error,
+sample by sample, into the drift after reset, which both share, and a part proportional to the
+step. The drift is a row at every corner and, from a zero-input run, at the fast, hot corner with
+the low supply. The proportional part, about -1% of the step at tt, acts as if C1 were 0.9% too
+large on the drawn slice, and its cause is not found. memory_leakage judges every floating plate
+at both ends of the range that a transient shows it covering, and misses at ff_hot. The noise
+estimate misses 200 uV at every corner after six recorded design points. The E1 slice is drawn,
+DRC clean and LVS matched, and signs off on its own configuration.
 
 ## Set-up
 
@@ -72,9 +78,11 @@ the KLayout Python module (`$PYTHON_EXE`, default python3), and
 `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of
 the specification; only its last line SIGNOFF PASS means signed off.
 
-    make step       # the typical step run: the whole filter on transistors at tt (over two hours)
+    make step       # the typical step run: upward and downward steps of the whole filter on transistors at tt (about an hour, two cores)
     make test       # the tests: pytest, then signoff run on each configuration in signoff/
     make crossings  # each block's shortest bench at the four crossings of the ranges, outside CI (about an hour, two runs at once)
+    make step-zero CORNER=ff_hot VDD=1.32 VCM=0.66   # the zero-input run at one corner, outside CI (about an hour)
+    make drift-mismatch                              # the zero-input run on eight mismatch samples at tt, outside CI
 
 `.ci/run` installs what a fresh machine lacks and runs `make test`.
 
@@ -100,5 +108,7 @@ the specification; only its last line SIGNOFF PASS means signed off.
 | benches/ | ngspice decks and the command benches (step, loop, settling) |
 | layout/ | the Magic script that draws the E1 slice (`make layout`) |
 | signoff/ | the configurations, the locked limits and the open items |
+| records/ | a configuration of runs that are recorded outside CI (zero input, its mismatch samples) |
+| crossings/ | the configuration of the crossings of the ranges, outside CI |
 | doc/ | design notes and the design review |
 | tests/ | pytest tests of the mapping, the measurements and the sequencer's controls |
