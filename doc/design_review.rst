@@ -199,7 +199,7 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - Each held-off NMOS on a summing node is replaced by two replicas of the switch, half a
        supply apart, which copy its junction and gate-edge currents at any supply (+0.10 pA at
        ff, 1.08 V, 70 C).
-     - ``summing_leakage`` at tt, ss_cold, ff_hot and at ff_hot with 1.08 V; the
+     - The ``summing_leakage`` rows at every corner and at ff_hot with 1.08 V; the
        ``drift_after_reset_low_supply`` row.
    * - W2
      - ``leakage`` held every floating plate at vcm, exactly at the null, while the plates float
@@ -217,12 +217,12 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
    * - W4
      - The memories' kT/C was counted as kT CD.
      - moderate
-     - Not changed yet: the noise estimate is still being reworked.
+     - Open. The noise estimate keeps its present kT/C terms.
      - ``noise`` row, open.
    * - W5
      - The shared CI4 reference is the largest noise item.
      - major
-     - Not changed yet.
+     - Open. The four CI4_i still share the reference of phase T.
      - ``noise`` row, open.
    * - W6
      - Figures in the open items and in this table were older than the runs that replaced them.
