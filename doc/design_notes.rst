@@ -1643,6 +1643,24 @@ their plate floats, and to E1's compensation node (2.0 fF, about 0.26% across C1
 the remaining 0.6% is not found, so the proportional part stays above the 0.5% aimed at and is
 listed as an open item with its figure.
 
+With the leakage replicas in place, the clean-clone CI run of 2be361b (extracted slice) gave:
+
+===================================  ==========  ==========  ==========
+figure                               tt          ss_cold     ff_hot
+===================================  ==========  ==========  ==========
+upward step error                    0.703%      0.558%      0.560%
+downward step error                  1.386%      1.316%      2.551%
+drift from the split, worst sample   0.715 mV    1.097 mV    2.253 mV
+proportional part, worst sample      1.038%      0.857%      1.451%
+===================================  ==========  ==========  ==========
+
+The zero-input run at ff_hot with 1.08 V drifted 1.776 mV, although the leakage into E1's summing
+node is nulled there to +0.10 pA (``summing_leakage``). The replicas brought the drift at tt from
+1.40 mV to 0.72 mV, but at ss_cold and ff_hot, and at the low supply, the drift is made by charge
+that the leakage null does not touch, most likely the opening charge of the summing-node switches
+and the plates' own leakage (``memory_leakage`` misses at ff_hot). At ff_hot the downward step
+misses 2% because its drift and its proportional part add.
+
 Floating plates judged over their range
 ---------------------------------------
 
