@@ -179,7 +179,8 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
        since the loss is gate-edge tunnelling in proportion to width, and a held-off NMOS on the
        summing side only.
      - ``memory_leakage`` row, which holds the CI4_i plates at either end of E4's swing (0.162 fC
-       at ff_hot, met at every corner in scratch runs of ``leakage``); ``sections`` residuals.
+       at ff_hot in the clean-clone CI run of 2be361b, while CD2 sets the row's 2.316 fC there);
+       ``sections`` residuals.
    * - V4
      - reltol 1e-4 against the CPU budget.
      - major
