@@ -183,10 +183,16 @@ def main(argv=None):
     amplitudes = [arguments.amplitude, -arguments.amplitude] if arguments.amplitude else [0.0]
     runs = [simulate(header, netlist, amplitude, arguments.samples) for amplitude in amplitudes]
     waveforms, e1 = [], []
-    for folder, process in runs:
-        time, (vout, supply, e1_out) = finish(folder, process)
-        waveforms.append((time, vout, supply))
-        e1.append(e1_levels(time, e1_out, vcm, arguments.samples))
+    try:
+        for folder, process in runs:
+            time, (vout, supply, e1_out) = finish(folder, process)
+            waveforms.append((time, vout, supply))
+            e1.append(e1_levels(time, e1_out, vcm, arguments.samples))
+    finally:
+        # a failed run leaves no orphan beside it
+        for _, process in runs:
+            if process.poll() is None:
+                process.kill()
 
     with open("samples.csv", "w") as table:
         if arguments.amplitude:

@@ -103,3 +103,16 @@ def test_pair_figures_worst_of_each_direction():
     assert result["error_pct"] == pytest.approx(1.0, abs=1e-6)
     assert result["negative_error_pct"] == pytest.approx(2.0, abs=1e-6)
     assert result["proportional_pct"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_e1_levels_read_t4_against_the_frame_before():
+    time = np.linspace(0, step.STOP_TIME, 400001)
+    frames = np.floor((time - step.FIRST_FRAME) / step.FRAME).astype(int)
+    # E1 sits 0.1 V below vcm from the step frame on, and 0.5 V above it in T of every frame
+    in_t = (time - step.FIRST_FRAME) % step.FRAME < 8 * step.TICK
+    e1_out = 0.6 - 0.1 * (frames >= step.STEP_FRAME) + 0.5 * in_t
+    levels = step.e1_levels(time, e1_out, 0.6)
+    assert levels.shape == (48,)
+    assert np.allclose(levels, 0.1, atol=1e-9)
+    with pytest.raises(measure.MeasureError):
+        step.e1_levels(time[:1000], e1_out[:1000], 0.6)
