@@ -9,10 +9,10 @@ vclk clk 0 pulse({vdd} 0 20n 200p 200p 40n 100n)
 xclk in clk vdd 0 sg13g2_inv_1
 
 xrd in en en_b vdd 0 reset_driver
-xr1 vc vc en en_b vdd 0 tgate_reset
-xr2 vc vc en en_b vdd 0 tgate_reset
-xr3 vc vc en en_b vdd 0 tgate_reset
-xr4 vc vc en en_b vdd 0 tgate_reset
+xr1 vc vc en en_b vdd 0 0 tgate_reset
+xr2 vc vc en en_b vdd 0 0 tgate_reset
+xr3 vc vc en en_b vdd 0 0 tgate_reset
+xr4 vc vc en en_b vdd 0 0 tgate_reset
 
 xpd in sum sum_b bus bus_b vdd 0 plate_driver
 xs1 vc vc sum sum_b vdd 0 0 tgate_sum

@@ -29,7 +29,7 @@ xtgate_sum a3 b3 en3 en_b3 vdd 0 0 tgate_sum
 xdrive4 ctl en4 en_b4 late4 late_b4 vdd 0 plate_driver
 va4 a4 0 {vcm}
 vb4 b4 0 {vcm}
-xtgate_reset a4 b4 en4 en_b4 vdd 0 tgate_reset
+xtgate_reset a4 b4 en4 en_b4 vdd 0 0 tgate_reset
 
 xdrive5 ctl en5 en_b5 late5 late_b5 vdd 0 plate_driver
 va5 a5 0 {vcm}

@@ -63,6 +63,18 @@ xci4_4_low far_low sum_low 0 vdd vdd 0 tgate_ci4
 xci4_replica_low sum_low vdd 0 0 ci4_replica
 xc1_low far_low sum_low 0 vdd vdd 0 0 tgate_c1_reset
 
+* E2's and E3's summing nodes at vcm, every far side at vcm (the feedback resets' far side is the
+* OTA output, which sits near vcm at rest)
+ve2_sum e2_node vc 0
+xcd2_1 far_mid e2_node 0 vdd vdd 0 0 tgate_sum
+xcd2_2 far_mid e2_node 0 vdd vdd 0 0 tgate_sum
+xcd2_3 far_mid e2_node 0 vdd vdd 0 0 tgate_sum
+xcd2_4 far_mid e2_node 0 vdd vdd 0 0 tgate_sum
+xc2_reset far_mid e2_node 0 vdd vdd 0 0 tgate_reset
+ve3_sum e3_node vc 0
+xc3a far_mid e3_node 0 vdd vdd 0 0 tgate_small
+xc3b_reset far_mid e3_node 0 vdd vdd 0 0 tgate_reset
+
 .control
 op
 let i_sum_mid_pa = i(vsum_mid)*1e12
@@ -75,7 +87,10 @@ let i_cd1_4_pa = i(vcd1_4)*1e12
 let i_cin_pa = i(vcin)*1e12
 let i_ci4_pa = (i(vci4_1)+i(vci4_2)+i(vci4_3)+i(vci4_4)+i(vci4_replica))*1e12
 let i_c1_pa = i(vc1)*1e12
+let i_e2_sum_pa = i(ve2_sum)*1e12
+let i_e3_sum_pa = i(ve3_sum)*1e12
 print i_sum_mid_pa i_sum_high_pa i_sum_low_pa
 print i_cd1_1_pa i_cd1_2_pa i_cd1_3_pa i_cd1_4_pa i_cin_pa i_ci4_pa i_c1_pa
+print i_e2_sum_pa i_e3_sum_pa
 .endc
 .end

@@ -14,7 +14,7 @@ xsum t1 sig on off vdd 0 0 tgate_sum
 vt2 sig t2 1m
 xbus t2 sig on off vdd 0 tgate_bus
 vt3 sig t3 1m
-xreset t3 sig on off vdd 0 tgate_reset
+xreset t3 sig on off vdd 0 0 tgate_reset
 vt4 sig t4 1m
 xinput t4 sig on off vdd 0 tgate_input
 

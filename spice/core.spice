@@ -8,7 +8,7 @@
 * E2, first difference against CD2's memory
 xe2 vdd vss vcm e2_sum e2_out ibias_e2 ota_e2
 xc2 e2_sum e2_out cap_unit
-xc2_reset e2_out e2_sum e2_rst e2_rst_b vdd vss tgate_reset
+xc2_reset e2_out e2_sum e2_rst e2_rst_b vdd vss vss tgate_reset
 xcd2 e2_top1 e2_top2 e2_top3 e2_top4 e2_bottom1 e2_bottom2 e2_bottom3 e2_bottom4 cd2_array
 xcd2_sum1 e2_top1 e2_sum sum1 sum1_b vdd vss vss tgate_sum
 xcd2_sum2 e2_top2 e2_sum sum2 sum2_b vdd vss vss tgate_sum
@@ -36,7 +36,7 @@ xcd4_bus4 e4_bottom4 e2_out bus4 bus4_b vdd vss tgate_bus
 * E3, inverter that samples E1's zero in T and follows E1 in T4
 xe3 vdd vss vcm e3_sum e3_out ibias_e3 ota_e3
 xc3b e3_sum e3_out cap_unit
-xc3b_reset e3_out e3_sum e3_rst e3_rst_b vdd vss tgate_reset
+xc3b_reset e3_out e3_sum e3_rst e3_rst_b vdd vss vss tgate_reset
 xc3a c3a_top c3a_bottom cap_unit
 xc3a_sum c3a_top e3_sum c3a_sum c3a_sum_b vdd vss vss tgate_small
 xc3a_bus c3a_bottom e1_out c3a_bus c3a_bus_b vdd vss tgate_bus
