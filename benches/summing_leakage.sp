@@ -1,4 +1,4 @@
-off-switch leakage into E1's summing node
+off-switch leakage into the summing nodes of E1, E2 and E3
 
 * each group holds every off switch of E1's summing node, with the node at vcm through a 0 V source
 * and every far side at one level; the per-switch sources split the group at vcm
