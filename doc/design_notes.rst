@@ -1734,3 +1734,26 @@ instead of after it, which is a likely cause that was not traced. The trial was 
 kept, and the driver and ``tgate_bus`` stay as they were. The core's CD2, CD4 and C3a plates have
 no plate capacitance to ground in the schematic, while the drawn slice has 90 fF to 400 fF a
 plate, so the schematic overstates their kick; estimated loads for them are not added yet.
+
+Leakage replicas on the feedback resets
+---------------------------------------
+
+``tgate_reset``, the feedback reset of E2 and E3, still had a held-off NMOS on each side, so E2's
+and E3's summing nodes kept the null that fails at the low supply. Its summing side now carries
+the same two replicas as ``tgate_sum`` (NMOS 6.18 um with both diffusions on vdd, PMOS 7.5 um with
+both diffusions on ``vss_replica``), and the held-off NMOS on the output side is gone, because an
+OTA output never floats. ``summing_leakage`` now also holds E2's node (four ``tgate_sum`` and the
+reset) and E3's (``tgate_small`` of C3a and the reset), at vcm with every far side at vcm, in pA
+into the node (``signoff sim`` of ``summing_leakage``, schematic cells):
+
+============================  ==============  ==============  ==============  ==============
+node, cells                   tt              ss_cold         ff_hot          ff, 1.08 V, 70 C
+============================  ==============  ==============  ==============  ==============
+E2, held-off NMOS on reset    -0.548          +0.099          +0.753          +8.046
+E2, replicas on reset         +0.200          +0.031          +0.836          +0.188
+E3, held-off NMOS on reset    -0.697          +0.076          +0.177          +7.962
+E3, replicas on reset         +0.051          +0.007          +0.259          +0.102
+============================  ==============  ==============  ==============  ==============
+
+At the low supply each node took about 8 pA, 0.5 fC a frame on its 0.75 pF feedback capacitor.
+Four new rows hold E2's and E3's nodes within 1 pA at every corner and at ff_hot with 1.08 V.
