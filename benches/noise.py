@@ -254,6 +254,44 @@ def in_band(path):
     return math.sqrt(float(np.trapezoid(density[band] ** 2, frequency[band])))
 
 
+def frozen_charge_variance(kelvin, plate, node):
+    """Charge (C^2) that a switch leaves on a plate when it opens against a node of capacitance node,
+    both to ground: kT times the two in series. An infinite node, held by an amplifier, leaves kT plate."""
+    if not plate > 0 or not node > 0 or math.isnan(node) or math.isinf(plate):
+        raise measure.MeasureError(f"no opening between {plate!r} F and {node!r} F")
+    series = plate if math.isinf(node) else plate * node / (plate + node)
+    return BOLTZMANN * kelvin * series
+
+
+def frozen_plate_variance(kelvin, plate, node):
+    """Voltage (V^2) across the plate's capacitor after the same opening."""
+    return frozen_charge_variance(kelvin, plate, node) / plate**2
+
+
+def openings(capacitance, kelvin, section):
+    """(term, charge variance, [(point, volts per coulomb)]) of each switch that opens at the end of Ti."""
+    unit, unit_e4, ci4 = capacitance["c_cu_b"], capacitance["c_c4_b"], capacitance["c_ci_b"]
+    cd1, cd2, cd4 = (capacitance[f"c_{name}_b{section}"] for name in ("cd1", "cd2", "cd4"))
+
+    # C1's share at the end of T4 comes after the hold has opened, and C1 is reset in T
+    kept = 1.0 if section < 4 else 0.0
+
+    # CD1_i's summing switch opens against C1 alone, because CI4_i lies behind a switch a hundred
+    # times slower. The plate keeps q and C1 keeps -q.
+    found = [("ktc_cd1", frozen_charge_variance(kelvin, cd1, unit), [(("cd1", section), -1 / cd1), (("c1", section), kept / unit)])]
+
+    # CI4_i opens against C1 and CD1_i. Its own plate is auto-zeroed again in T, but the opposite
+    # charge stays on the summing node, and CD1_i's share of it returns in the next frame.
+    share = 1 / (unit + cd1)
+    found.append(("ktc_ci4_phase", frozen_charge_variance(kelvin, ci4, unit + cd1),
+                  [(("cd1", section), share), (("c1", section), kept * share)]))
+
+    # E2 and E4 are reset at the start of the next phase, which clears what C2 and C4 keep
+    found.append(("ktc_cd2", frozen_charge_variance(kelvin, cd2, unit), [(("cd2", section), 1 / cd2)]))
+    found.append(("ktc_cd4", frozen_charge_variance(kelvin, cd4, unit_e4), [(("cd4", section), 1 / cd4)]))
+    return found
+
+
 def terms(capacitance, sampled, slow, kelvin, gains=None):
     """{term: output V rms in band}. sampled maps each event to {group: covariance of its probes}."""
     gains = gains or noise_model.Gains()
@@ -264,12 +302,18 @@ def terms(capacitance, sampled, slow, kelvin, gains=None):
     def add(term, variance, *where):
         power[term] = power.get(term, 0.0) + gains.power([[variance]], list(where))
 
+    def add_charge(term, variance, effects):
+        """A frozen charge of this variance (C^2) that moves each point by its coefficient (V/C)."""
+        where = [point for point, _ in effects]
+        vector = np.array([coefficient for _, coefficient in effects])
+        power[term] = power.get(term, 0.0) + gains.power(variance * np.outer(vector, vector), where)
+
     # input branch: CIN sampled twice, and C1's reset with CIN on the summing node
     add("ktc_input", 2 * kt / unit + kt * 2 * unit / unit**2, "input")
     for section in range(1, 5):
-        add("ktc_cd1", kt / capacitance[f"c_cd1_b{section}"], ("cd1", section))
-        add("ktc_cd2", kt / capacitance[f"c_cd2_b{section}"], ("cd2", section))
-        add("ktc_cd4", kt / capacitance[f"c_cd4_b{section}"], ("cd4", section))
+        for term, variance, effects in openings(capacitance, kelvin, section):
+            add_charge(term, variance, effects)
+        # E1 in unity gain holds the node that the four CI4_i open against in T
         add("ktc_ci4", kt / ci4, ("ci4", section))
         add("ktc_resets", kt / unit, ("e2", section))
         add("ktc_resets", kt / unit_e4, ("e4", section))

@@ -150,11 +150,72 @@ def test_ktc_terms_follow_temperature_and_capacitance(gains):
     cold = noise.terms(CAPACITANCE, {}, {}, 300, gains)
     hot = noise.terms(CAPACITANCE, {}, {}, 600, gains)
     assert hot["ktc_cd4"] == pytest.approx(math.sqrt(2) * cold["ktc_cd4"])
-    bigger = dict(CAPACITANCE, **{f"c_cd4_b{i}": 4e-12 for i in range(1, 5)})
+    # CD4 and the E4 unit it opens against scaled together
+    bigger = dict(CAPACITANCE, c_c4_b=10e-12, **{f"c_cd4_b{i}": 4e-12 for i in range(1, 5)})
     assert noise.terms(bigger, {}, {}, 300, gains)["ktc_cd4"] == pytest.approx(cold["ktc_cd4"] / 2)
     # E4's reset in T is one sample for all four sections
     variance = noise.BOLTZMANN * 300 / 2.5e-12
     assert cold["ktc_shared_e4_reset"] == pytest.approx(math.sqrt(variance * noise_model.power_gain("reference")), rel=1e-3)
+
+
+def test_series_capacitance_of_an_opening():
+    kt = noise.BOLTZMANN * 300
+    # equal capacitors freeze half of kT/C across the plate, a held node all of it
+    assert noise.frozen_plate_variance(300, 1e-12, 1e-12) == pytest.approx(kt / 2e-12)
+    assert noise.frozen_plate_variance(300, 1e-12, math.inf) == pytest.approx(kt / 1e-12)
+    assert noise.frozen_plate_variance(300, 1e-12, 1e-6) == pytest.approx(kt / 1e-12, rel=1e-5)
+    # 1 pF against 3 pF keeps 3/4 of kT/C; the same pair swapped keeps 1/4 of kT/(3 pF)
+    assert noise.frozen_plate_variance(300, 1e-12, 3e-12) == pytest.approx(0.75 * kt / 1e-12)
+    assert noise.frozen_plate_variance(300, 3e-12, 1e-12) == pytest.approx(0.25 * kt / 3e-12)
+    assert noise.frozen_charge_variance(300, 1e-12, 3e-12) == pytest.approx(kt * 0.75e-12)
+    for plate, node in ((0.0, 1e-12), (1e-12, -1e-12), (1e-12, float("nan")), (math.inf, 1e-12)):
+        with pytest.raises(measure.MeasureError):
+            noise.frozen_charge_variance(300, plate, node)
+
+
+def test_memory_and_summing_node_share_an_opening(gains):
+    # CD1_1 = C1 = 0.75 pF: 0.375 pF in series, q on the memory and -q on C1
+    capacitance = dict(CAPACITANCE, c_cd1_b1=0.75e-12)
+    found = dict((term, (variance, effects)) for term, variance, effects in noise.openings(capacitance, 300, 1))
+    variance, effects = found["ktc_cd1"]
+    assert variance == pytest.approx(noise.BOLTZMANN * 300 * 0.375e-12)
+    assert effects == [(("cd1", 1), pytest.approx(-1 / 0.75e-12)), (("c1", 1), pytest.approx(1 / 0.75e-12))]
+    # the two shares cancel part of each other in band
+    per_volt = variance / 0.75e-12**2
+    together = gains.power(per_volt * np.array([[1.0, -1.0], [-1.0, 1.0]]), [("cd1", 1), ("c1", 1)])
+    assert together < per_volt * gains.power([[1.0]], [("cd1", 1)])
+    # CI4_1 opens against C1 + CD1_1 = 1.5 pF, whose two capacitors share the opposite charge equally
+    variance, effects = found["ktc_ci4_phase"]
+    assert variance == pytest.approx(noise.BOLTZMANN * 300 * 1.8e-12 * 1.5e-12 / 3.3e-12)
+    assert effects == [(("cd1", 1), pytest.approx(1 / 1.5e-12)), (("c1", 1), pytest.approx(1 / 1.5e-12))]
+    # E2 and E4 clear what C2 and C4 keep: only the memory moves
+    variance, effects = found["ktc_cd4"]
+    assert variance == pytest.approx(noise.BOLTZMANN * 300 * 1e-12 * 2.5e-12 / 3.5e-12)
+    assert [point for point, _ in effects] == [("cd4", 1)]
+
+
+def test_charge_left_on_c1_after_the_hold_is_lost():
+    for section, kept in ((3, 1.0), (4, 0.0)):
+        found = dict((term, effects) for term, _, effects in noise.openings(CAPACITANCE, 300, section))
+        assert dict(found["ktc_cd1"])[("c1", section)] == pytest.approx(kept / 0.75e-12)
+        assert dict(found["ktc_ci4_phase"])[("c1", section)] == pytest.approx(kept / 1.75e-12)
+        assert dict(found["ktc_ci4_phase"])[("cd1", section)] == pytest.approx(1 / 1.75e-12)
+
+
+def test_opening_terms_through_the_model(gains):
+    found = noise.terms(CAPACITANCE, {}, {}, 300, gains)
+    kt = noise.BOLTZMANN * 300
+    expected = 0.0
+    for section in range(1, 5):
+        kept = 1.0 if section < 4 else 0.0
+        coefficients = np.array([-1 / 1e-12, kept / 0.75e-12])
+        expected += kt * 1e-12 * 0.75e-12 / 1.75e-12 * gains.power(np.outer(coefficients, coefficients),
+                                                                     [("cd1", section), ("c1", section)])
+    assert found["ktc_cd1"] == pytest.approx(math.sqrt(expected))
+    missing = dict(CAPACITANCE)
+    del missing["c_cd1_b3"]
+    with pytest.raises(KeyError):
+        noise.terms(missing, {}, {}, 300, gains)
 
 
 def test_sampled_terms_through_their_points(gains):
