@@ -23,6 +23,7 @@ import measure  # noqa: E402
 import noise  # noqa: E402
 
 OPENINGS = 300
+SEED = 1
 SWITCH = "tgate_sum1"
 
 # in units of the loop's time constant R_on (CD1_1 in series with C1)
@@ -35,11 +36,14 @@ def sizing_deck(header, netlist):
         "ktc opening: switch noise and capacitances", f'.include "{header}"', f'.include "{netlist}"',
         "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "ven_b en_b 0 0",
         # 1 GOhm sets the plate's level and adds 4kT/1e9 A^2/Hz, far below the switch's own
-        "vnode node 0 dc {vcm}", "vplate_bias plate_bias 0 {vcm}", "rplate plate plate_bias 1g",
+        "vnode node 0 dc {vcm} ac 1", "vplate_bias plate_bias 0 {vcm}", "rplate plate plate_bias 1g",
         f"xswitch plate node en en_b vdd 0 0 {SWITCH}",
+        "vnode_dc node_dc 0 dc {vcm}", "vplate_dc plate_dc 0 dc {vcm + 1e-3}",
+        f"xswitch_dc plate_dc node_dc en en_b vdd 0 0 {SWITCH}",
         "vcd cd 0 dc 0 ac 1", "xcd cd 0 0 0 cd_b 0 0 0 cd1_array", "vcd_b cd_b 0 0",
         "vc1 c1 0 dc 0 ac 1", "xc1 c1 c1_b cap_c1", "vc1_b c1_b 0 0",
-        ".control", "noise v(plate) vnode dec 10 1e3 1e6 1", "setplot noise1", "wrdata switch_noise.txt onoise_spectrum",
+        ".control", "op", "let r_dc = 1e-3 / abs(i(vnode_dc))", "print r_dc",
+        "noise v(plate) vnode dec 10 1e3 1e6 1", "setplot noise1", "wrdata switch_noise.txt onoise_spectrum",
         "ac lin 1 1meg 1meg", "let c_plate = abs(imag(vcd_b#branch)) / (2 * pi * 1e6)",
         "let c_node = abs(imag(vc1_b#branch)) / (2 * pi * 1e6)", "print c_plate c_node", ".endc", ".end"])
 
@@ -85,8 +89,8 @@ def transient_deck(header, netlist, parts, sigma, count=OPENINGS):
         f"{parts['period'] - parts['clear'] - 2 * parts['edge']:.6g} {p['period']})",
         "sclear_plate plate out clear 0 ideal", "sclear_node node out clear 0 ideal",
         ".model ideal sw vt=0.5 vh=0 ron=1 roff=1e15",
-        ".save v(plate) v(node)",
-        ".control", f"tran {p['held']} {stop:.6g} 0 {p['held']}", "wrdata opening.txt v(plate) v(node)", ".endc", ".end"])
+        f".options seed={SEED}", ".save v(plate)",
+        ".control", f"tran {p['held']} {stop:.6g} 0 {p['held']}", "wrdata opening.txt v(plate)", ".endc", ".end"])
 
 
 def frozen_spread(time, plate, out_level, instants):
@@ -105,7 +109,7 @@ def main():
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
     bench.ngspice("sizing.cir", sizing_deck(header, netlist))
-    capacitance = noise.read_printed("sizing.log", ["c_plate", "c_node"])
+    capacitance = noise.read_printed("sizing.log", ["c_plate", "c_node", "r_dc"])
     resistance = switch_resistance("switch_noise.txt", kelvin)
     plate, node = capacitance["c_plate"], capacitance["c_node"]
     tau = resistance * plate * node / (plate + node)
@@ -114,12 +118,16 @@ def main():
     # a value held for a time h has a one-sided density of 2 sigma^2 h at low frequency
     sigma = math.sqrt(4 * noise.BOLTZMANN * kelvin * resistance / (2 * parts["held"]))
     bench.ngspice("opening.cir", transient_deck(header, netlist, parts, sigma))
-    time, (plate_level, _) = measure.read_wrdata("opening.txt", 2)
+    time, (plate_level,) = measure.read_wrdata("opening.txt", 1)
     spread = frozen_spread(time, plate_level, vcm, sample_instants(parts))
     estimate = math.sqrt(noise.frozen_plate_variance(kelvin, plate, node))
 
-    print(f"ktc opening of {SWITCH}: CD1_1 against C1, {OPENINGS} openings, seed {os.environ.get('SIGNOFF_SEED', 'of the header')}")
+    print(f"ktc opening of {SWITCH}: CD1_1 against C1, {OPENINGS} openings, seed {SEED}")
     print(f"switch_ohm = {resistance:.1f}")
+    # the kit's .noise of a closed switch exceeds 4kT over its dc resistance, and the source carries that excess
+    excess = resistance / capacitance["r_dc"]
+    print(f"switch_dc_ohm = {capacitance['r_dc']:.1f}")
+    print(f"noise_excess = {excess:.3f}")
     print(f"cd1_1_pf = {plate * 1e12:.4f}")
     print(f"c1_pf = {node * 1e12:.4f}")
     print(f"tau_ns = {tau * 1e9:.4f}")
@@ -127,6 +135,7 @@ def main():
     print(f"transient_uvrms = {spread * 1e6:.2f}")
     print(f"estimate_uvrms = {estimate * 1e6:.2f}")
     print(f"ratio = {spread / estimate:.3f}")
+    print(f"ratio_with_excess = {spread / (estimate * math.sqrt(excess)):.3f}")
 
 
 if __name__ == "__main__":

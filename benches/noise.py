@@ -276,8 +276,8 @@ def openings(capacitance, kelvin, section):
     # C1's share at the end of T4 comes after the hold has opened, and C1 is reset in T
     kept = 1.0 if section < 4 else 0.0
 
-    # CD1_i's summing switch opens against C1 alone, because CI4_i lies behind a switch a hundred
-    # times slower. The plate keeps q and C1 keeps -q.
+    # CD1_i's summing switch opens against C1 alone, because CI4_i lies behind a far slower
+    # switch. The plate keeps q and C1 keeps -q.
     found = [("ktc_cd1", frozen_charge_variance(kelvin, cd1, unit), [(("cd1", section), -1 / cd1), (("c1", section), kept / unit)])]
 
     # CI4_i opens against C1 and CD1_i. Its own plate is auto-zeroed again in T, but the opposite
