@@ -1734,3 +1734,99 @@ instead of after it, which is a likely cause that was not traced. The trial was 
 kept, and the driver and ``tgate_bus`` stay as they were. The core's CD2, CD4 and C3a plates have
 no plate capacitance to ground in the schematic, while the drawn slice has 90 fF to 400 fF a
 plate, so the schematic overstates their kick; estimated loads for them are not added yet.
+
+kT/C of the switch openings
+---------------------------
+
+At the end of each phase Ti the summing-side switches of CD1_i, CI4_i, CD2_i and CD4_i open, after
+the hold and before the bus-side switches. A switch that opens between a plate of capacitance Cp
+and a node of capacitance Cn, both to ac ground, leaves a charge q of variance kT Cp Cn / (Cp + Cn)
+on the plate and -q on the node. The ``noise`` bench takes every opening of Ti this way, with the
+capacitances of its capacitor deck at the corner, and carries both charges through the frame
+recursion of the noise model with their correlation.
+
+=========  ====================  ===================================  ======================================
+opening    node it opens         charge on the plate                  charge left on the node
+           against (Cn)
+=========  ====================  ===================================  ======================================
+CD1_i      C1                    returns in the next frame            stays on C1 into the next phase
+CI4_i      C1 and CD1_i          auto-zeroed again in T               shared by C1 and CD1_i
+CD2_i      C2                    returns in the next frame            cleared by E2's reset
+CD4_i      C4                    returns in the next frame            cleared by E4's reset
+=========  ====================  ===================================  ======================================
+
+In E1's equation of Ti (section Noise estimate), with the summing node at ground, CD1_i's plate
+holds -CD1 d1 and C1 holds -C1 v. A charge q on CD1_i's plate is therefore an error of -q / CD1 in
+d1, and the -q on the node an error of +q / C1 in C1's state. The two partly cancel in band. CD1_i's
+switch (1.8 kOhm for tgate_sum1 at tt) is far faster than CI4_i's narrow switch, so it sees C1 alone,
+and it keeps C1 and CD1_i together while the slow switch's charge is frozen. The charge that CI4_i
+leaves on the node is therefore shared in proportion to capacitance, an error of q / (C1 + CD1_i) in
+both d1 and C1's state. Taking both openings as one event, with the charges of the three plates in
+joint equilibrium, gives the same variances and covariance. C1's share at the end of T4 never
+reaches the output, because the hold opens first and C1 is reset in T.
+
+The other kT/C terms are unchanged. The four CI4_i open at the auto-zero of T against E1's output
+through C1's reset, which E1 holds in unity gain, so each keeps kT CI4. The resets of E2 and E4 and
+the input branch keep their earlier terms.
+
+The terms that changed, against the bench before the change (``noise``, schematic, uV rms in band;
+the earlier figures are from the same bench at 6dd8f73):
+
+==========================  ========  ========  ========  ========  ========  ========
+term                        tt        tt        ss_cold   ss_cold   ff_hot    ff_hot
+                            before    after     before    after     before    after
+==========================  ========  ========  ========  ========  ========  ========
+CD1                         67.67     19.49     61.57     17.73     76.24     21.96
+CI4 at the end of Ti        none      36.35     none      33.07     none      40.96
+CD2                         37.83     23.29     34.42     21.19     42.62     26.24
+CD4                         70.57     32.83     64.20     29.87     79.52     36.99
+kT/C, all capacitors        151.22    123.28    137.58    112.16    170.39    138.91
+OTAs, all                   186.16    186.16    151.50    151.50    217.52    217.52
+total                       239.84    223.28    204.64    188.50    276.31    258.09
+==========================  ========  ========  ========  ========  ========  ========
+
+The estimate now meets 200 uV at ss_cold and still misses it at tt and ff_hot. At ff_hot, kT/C
+leaves room for 0.44 of the OTAs' present noise power, against 0.23 before.
+
+CD1, CD2 and CD4 agree with an earlier desk calculation that used the bench's own gains (19, 23 and
+33 uV at tt). That calculation gave 26 uV for CI4 at the end of Ti, against 36.35 uV here, because it
+took the opening against C1 alone and left all of the node's charge on C1, also after T4. Here the
+node holds CD1_i as well, which raises the frozen charge, and CD1_i takes most of it into the memory,
+which reaches the output 1.69 times in section 4 against 0.25 times for C1.
+
+A seeded transient checks one opening (``ktc_opening`` in the records configuration, tt, schematic
+cells). tgate_sum1 opens CD1_1 (cd1_array) against C1 (cap_c1) 300 times. The switch's thermal
+noise is a trrandom source in series, seed 1, sized from the .noise density of the closed switch
+and held for a twentieth of the loop's time constant. The gate edges take a tenth of it, so each
+opening freezes the closed switch's noise. Ideal switches, which make no noise in a transient,
+clear both plates before every closing, so the openings are independent. The kit's MOS models make
+no noise in a transient, so the series source stands in for the switch's own.
+
+==================================================  ==========
+figure (``ktc_opening``, tt)                        value
+==================================================  ==========
+CD1_1, C1                                           0.9208 pF, 0.7391 pF
+switch resistance from .noise, from a dc current    2406.6 Ohm, 1802.4 Ohm
+loop time constant                                  0.987 ns
+openings                                            300
+frozen plate difference, transient                  51.6 uV rms
+the bench's term for that opening                   44.77 uV rms
+ratio                                               1.153
+ratio with the switch's excess noise removed        0.997
+==================================================  ==========
+
+The check first read 1.153. The kit's .noise of the closed switch is 1.335 times 4kT over its dc
+resistance, and the source carries that excess. With it removed, the transient agrees with the
+series formula within 0.3%, against a statistical spread of about 4% for 300 openings.
+``ktc_opening_agreement`` holds the plain ratio between 0.8 and 1.2. The first sizing deck gave its
+noise input source no ac value, and .noise stopped with "ac input not found".
+
+The formula is also checked against the switches' own .noise in scratch runs of the bench's decks of
+T1 to T4 (tt, schematic, the sweep taken to 100 GHz, the switch devices grouped). CD1 reads 24.93 uV there against 19.49 uV,
+and CI4 at the end of Ti 39.81 uV against 36.35 uV. The .noise figure of CD1 carries the kit's
+excess noise and the schematic's parasitics on the summing node (E1's input gates, the switches and
+their leakage replicas), which the bench's capacitor deck does not measure. CI4's switch is slow
+enough that E1 partly follows its noise. With these two figures in place of the formula, kT/C at tt
+would be 125 uV and the total 224 uV. The bench does not take the extracted slice's parasitics,
+the ``ktc_opening`` check ran at tt only, and the step and offset benches were not run, since no
+circuit changed.
