@@ -59,8 +59,9 @@ step-zero: all
 	  --out build/records/step_zero_$(CORNER)_$(VDD)
 
 # the drift after reset in eight fixed-seed mismatch samples at tt, outside CI (eight runs of about an hour)
+JOBS ?= 8
 drift-mismatch: all
-	signoff sim records/records.toml step_zero --corner tt --at vdd=1.2 --at vcm=0.6 --samples 8 -j 8 --out build/records/drift_mismatch
+	signoff sim records/records.toml step_zero --corner tt --at vdd=1.2 --at vcm=0.6 --samples 8 -j $(JOBS) --out build/records/drift_mismatch
 
 # crossings of the ranges, outside CI: each block's shortest bench once at each crossing, two at a time
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs

@@ -1853,3 +1853,50 @@ enough that E1 partly follows its noise. With these two figures in place of the 
 would be 125 uV and the total 224 uV. The bench does not take the extracted slice's parasitics,
 the ``ktc_opening`` check ran at tt only, and the step and offset benches were not run, since no
 circuit changed.
+
+What memory_leakage would need at ff_hot
+----------------------------------------
+
+``memory_leakage`` misses at ff_hot because the CD2 plates float from about 125 mV below vcm,
+where ``tgate_sum`` lets about 36 pA into the plate (``leakage``, clean-clone CI run of 2be361b).
+The limit of 0.25 fC a frame is 4 pA. Three ways were tried to bring the plates closer to it.
+
+The first, a bus-switch driver that opens both gates together, is described in the section
+Floating plates judged over their range. It kept the float within about 30 mV of vcm at tt, but
+read 1.018 fC at ff_hot and cost 0.7 mV of offset estimate at tt, so it was not kept.
+
+The second moves the null of the plate-side held-off NMOS into the middle of the CD2 float
+instead of vcm. A scratch operating point at ff_hot held one ``tgate_sum`` with its summing side
+at vcm and its plate at vcm - 130 mV to vcm + 50 mV, for held-off widths of 25.14 um (the present
+cell) to 50 um. Current into the plate in pA:
+
+===============  =========  =========  =========  =========  =========
+held-off width   -130 mV    -80 mV     -55 mV     0 mV       +20 mV
+===============  =========  =========  =========  =========  =========
+25.14 um         +37.1      +24.0      +17.0      +0.2       -6.5
+30 um            +33.2      +19.0      +11.3      -7.2       -14.5
+35 um            +29.1      +13.8      +5.4       -14.7      -22.8
+40 um            +25.0      +8.6       -0.4       -22.2      -31.0
+45 um            +21.0      +3.4       -6.3       -29.8      -39.2
+===============  =========  =========  =========  =========  =========
+
+Over CD2's float at ff_hot (-130 mV to +17 mV) the best width, about 37 um, still leaves about
+27 pA at both ends, 1.7 fC a frame. The slope, about 0.29 pA/mV for one ``tgate_sum``, is what a
+null cannot remove: every current of an off switch rises as its plate moves away from the rails'
+midpoint, whatever device cancels it at one level. The cell also serves CD1_4, whose float lies
+above vcm (-19 mV to +51 mV), so the change would need a cell of its own. It was not made.
+
+The third would stop the float's rise. At ff_hot the bus switch's off PMOS (360 um) pushes about
+900 pA into the bus plate against about 180 pA drawn by its NMOS, and the floating pair rises by
+about 3.5 mV a tick. A held-off NMOS that nulls this at vcm would be about 480 um wide on every
+bus plate, and a PMOS replica about 140 um, each adding its own capacitance and slope. Even with
+the rise stopped and the kick of the driver trial (about -30 mV), ``tgate_sum`` would leave about
+9 pA, 0.56 fC a frame. This was estimated from the tables above and was not simulated.
+
+To meet 0.25 fC, each plate would have to stay within about 14 mV of its null for the whole frame
+at ff_hot, and the hold node and CI4 plates alone take 0.16 fC at the ends of their swing. The
+summing switches cannot be narrowed to lower the slope, because their width sets the pole with
+CD1_4 and CD2_4 (6.1 pF, 3 kOhm at ss_cold for a pole near 9 MHz) in E1's and E2's loops. What
+would remain is an active guard on every memory, a series switch pair whose middle node follows
+the plate through a buffer, which has not been designed. ``memory_leakage`` therefore stays open
+at ff_hot with its figure.
