@@ -49,8 +49,7 @@ pytest:
 step: all
 	signoff sim signoff/vetmux_biquad.toml step --corner tt --at vdd=1.2 --at vcm=0.6
 
-# zero input at one corner and supply, outside CI, against which the step pair's split of the drift
-# is checked; the supply is named so that the low-supply row does not add a run
+# zero input at one corner and supply; the supply is named so that the low-supply row does not add a run
 CORNER ?= tt
 VDD ?= 1.2
 VCM ?= 0.6
