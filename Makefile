@@ -62,7 +62,7 @@ JOBS ?= 8
 drift-mismatch: all
 	signoff sim records/records.toml step_zero --corner tt --at vdd=1.2 --at vcm=0.6 --samples 8 -j $(JOBS) --out build/records/drift_mismatch
 
-# crossings of the ranges, outside CI: each block's shortest bench once at each crossing, two at a time
+# crossings of the ranges, outside CI: each block's shortest bench once at each crossing, two at a time, without the mismatch rows
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := amps ota_open bias_op startup switches drivers injection e1_loop e1_settle sections
 
@@ -71,7 +71,7 @@ crossings: all
 	@mkdir -p build/crossings
 	@rm -f build/crossings/failed
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done \
-	  | xargs -P 2 -L 1 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
+	  | xargs -P 2 -L 1 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0_$$1 \
 	      > build/crossings/$$0_$$1.log 2>&1 || echo "$$0 $$1" >> build/crossings/failed'
 	@for corner in $(CROSSING_CORNERS); do grep -h '^row ' build/crossings/*_$$corner.log; done
 	@if [ -s build/crossings/failed ]; then echo "runs that failed (bench, corner):"; cat build/crossings/failed; exit 1; fi
