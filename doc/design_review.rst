@@ -199,9 +199,9 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - major
      - Each held-off NMOS on a summing node is replaced by two replicas of the switch, half a
        supply apart, which copy its junction and gate-edge currents at any supply (+0.10 pA at
-       ff, 1.08 V, 70 C).
-     - The ``summing_leakage`` rows at every corner and at ff_hot with 1.08 V; the
-       ``drift_after_reset_low_supply`` row.
+       ff, 1.08 V, 70 C). E2's and E3's feedback resets carry the same replicas.
+     - The ``summing_leakage`` rows of E1's, E2's and E3's nodes at every corner and at ff_hot
+       with 1.08 V; the ``drift_after_reset_low_supply`` row.
    * - W2
      - ``leakage`` held every floating plate at vcm, exactly at the null, while the plates float
        from 50 to 115 mV below vcm to 23 to 53 mV above it at ff_hot.
@@ -211,15 +211,19 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
    * - W3
      - The offset rows rest on a frame-2 estimate that reads about half the drift after reset.
      - major
-     - The drift after reset is a row of its own at every corner, read from the step pair, and
-       the offset rows say what the estimate leaves out.
+     - The drift after reset is a row of its own at every corner, read from a zero-input run,
+       because the half-sum of the step pair did not agree with it within 0.2 mV at ss_cold and
+       ff_hot; the offset rows say what the estimate leaves out.
      - ``drift_after_reset`` and ``drift_after_reset_low_supply``; the zero-input mismatch run
        (``make drift-mismatch``).
    * - W4
      - The memories' kT/C was counted as kT CD.
      - moderate
-     - Open. The noise estimate keeps its present kT/C terms.
-     - ``noise`` row, open.
+     - Each opening freezes kT times the series capacitance of the plate and the node, the
+       node's share is carried through the noise model with its correlation, and CI4_i's opening
+       at the end of Ti is counted (design notes, kT/C of the switch openings).
+     - ``noise`` bench and its tests; ``ktc_opening_agreement`` in the records configuration
+       (seeded transient of one opening, tt).
    * - W5
      - The shared CI4 reference is the largest noise item.
      - major
