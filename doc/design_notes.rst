@@ -1900,3 +1900,32 @@ CD1_4 and CD2_4 (6.1 pF, 3 kOhm at ss_cold for a pole near 9 MHz) in E1's and E2
 would remain is an active guard on every memory, a series switch pair whose middle node follows
 the plate through a buffer, which has not been designed. ``memory_leakage`` therefore stays open
 at ff_hot with its figure.
+
+The proportional part traced to the floating CD1 plates
+-------------------------------------------------------
+
+The part of the step error that turns with the step acts on the drawn slice as if C1 were about
+0.9% larger (section Drift and proportional error of the step pair). The extracted slice holds a
+capacitive path from E1's output back to its summing node that the schematic lacks. Each bus
+switch's own strips couple its plate (``bottom1`` to ``bottom4``) to E1's output by 216 fF to
+222 fF, so about 17% of E1's output reaches a CD1 pair while both its switches are open, and the
+summing switches' strips couple each floating top plate to the summing node (``top4`` 12.63 fF,
+``top3`` 10.25 fF, ``top2`` 7.12 fF, ``top1`` 2.36 fF; extracted netlist of the slice). In phase Ti
+the three other pairs float, so E1's output feeds its summing node through about 0.17 times the sum
+of their three couplings. That is 5.1 fF in T1, 4.3 fF in T2, 3.8 fF in T3 and 3.4 fF in T4, or
+0.45% to 0.68% of C1. E1's compensation node adds 1.98 fF across it (0.26%). Together they make
+0.7% to 0.9%, the size of the fitted scale.
+
+A short step pair (six frames, tt, extracted slice, scratch decks) confirmed that the slice's
+section 1 output in the first frame after the step differs from the schematic slice's by only
+0.16%, as a scale of C1 predicts for the first frame, where the response is set by the input
+branch alone. The residual of E1's charge equation that ``sections`` computes is not usable for
+this, because it reads E1's level at tick 2.9, before CD1_i and CI4_i have delivered all their
+charge.
+
+C1 is therefore drawn 0.08 um smaller on each side (22.065 um), about 6.4 fF, the middle of the
+range above, in the same way as the 12.8 fF of its reset switch's strips and wiring. The slice was
+redrawn by the layout script and signs off on its own configuration (DRC, LVS and the margin row;
+``signoff run`` of the slice). The path differs by 0.12% of C1 from phase to phase around the trim,
+which a trim cannot remove; the couplings themselves are the switches' own strips and would only
+fall with narrower switches.
