@@ -1916,12 +1916,12 @@ of their three couplings. That is 5.1 fF in T1, 4.3 fF in T2, 3.8 fF in T3 and 3
 0.45% to 0.68% of C1. E1's compensation node adds 1.98 fF across it (0.26%). Together they make
 0.7% to 0.9%, the size of the fitted scale.
 
-A short step pair (six frames, tt, extracted slice, scratch decks) confirmed that the slice's
-section 1 output in the first frame after the step differs from the schematic slice's by only
-0.16%, as a scale of C1 predicts for the first frame, where the response is set by the input
-branch alone. The residual of E1's charge equation that ``sections`` computes is not usable for
-this, because it reads E1's level at tick 2.9, before CD1_i and CI4_i have delivered all their
-charge.
+A short step pair (six frames, tt, scratch decks of the extracted and of the schematic slice) was
+too short to show it. Section 1's output in the first frame after the step differs by only 0.16%
+between the two, and the proportional part reaches its worst only near sample 45. The residual of
+E1's charge equation that ``sections`` computes does not separate it either, because it reads
+E1's level at tick 2.9, before CD1_i and CI4_i have delivered their charge. The path above is
+therefore an estimate from the extracted capacitances, and the trim below is its test.
 
 C1 is therefore drawn 0.08 um smaller on each side (22.065 um), about 6.4 fF, the middle of the
 range above, in the same way as the 12.8 fF of its reset switch's strips and wiring. The slice was
