@@ -58,22 +58,22 @@ not built.
 E1's offset no longer reaches the output through CI4: CI4 is four capacitors, each auto-zeroed on
 E1's summing node while E1 is in unity gain in phase T. The switches on the summing nodes have no
 dummies, and their PMOS is 1.25 times as wide as their NMOS, which nulls the opening charge of a
-narrow gate at every corner. Beside every switch on E1's summing node sit two leakage replicas of
-it, a PMOS with its gate and well on the node and an NMOS with its gate on the node, whose
-diffusions lie half a supply away. They copy the off switch's junction and gate-edge currents
-with the opposite sign, so the null holds at 1.08 V as well as at 1.32 V. C1's reset switch has
-its own cell with a wider PMOS, nulled on the drawn slice, and the CI4 switch is narrow, because
-the floating plates lose charge by gate-edge tunnelling in proportion to width.
+narrow gate at every corner. Beside every switch on the summing nodes of E1, E2 and E3 sit two
+leakage replicas of it, a PMOS with its gate and well on the node and an NMOS with its gate on the
+node, whose diffusions lie half a supply away. They copy the off switch's junction and gate-edge
+currents with the opposite sign, so the null holds at 1.08 V as well as at 1.32 V. C1 is drawn
+smaller by the parasitics that the drawn slice adds across it, its reset switch's strips and the
+path from E1's output through the floating CD1 plates to the summing node.
 
-The step bench runs an upward and a downward 200 mV step side by side and splits their error,
-sample by sample, into the drift after reset, which both share, and a part proportional to the
-step. The drift is a row at every corner and, from a zero-input run, at the fast, hot corner with
-the low supply. It meets 1 mV at tt only, and at ff_hot it adds to the proportional part of a
-downward step, which misses 2% there. The proportional part, about -1% of the step at tt, acts as if C1 were 0.9% too
-large on the drawn slice, and its cause is not found. memory_leakage judges every floating plate
-at both ends of the range that a transient shows it covering, and misses at ff_hot. The noise
-estimate misses 200 uV at every corner after six recorded design points. The E1 slice is drawn,
-DRC clean and LVS matched, and signs off on its own configuration.
+The step bench runs an upward and a downward 200 mV step side by side and prints the part of the
+error that turns with the step. The drift after reset is read from a zero-input run at every
+corner and at the fast, hot corner with the low supply, because the half-sum of the step pair
+does not agree with it within 0.2 mV. The drift is a ringing from the state that the release of
+reset leaves, not a steady offset, and it misses 1 mV at ff_hot. memory_leakage judges every
+floating plate at both ends of the range that a transient shows it covering, and is out of reach
+at ff_hot after three recorded attempts. The noise estimate takes each switch opening's kT/C
+against the series capacitance and misses 200 uV at tt and ff_hot. The E1 slice is drawn, DRC
+clean and LVS matched, and signs off on its own configuration.
 
 ## Set-up
 
@@ -87,7 +87,7 @@ the specification; only its last line SIGNOFF PASS means signed off.
     make test       # the tests: pytest, then signoff run on each configuration in signoff/
     make crossings  # each block's shortest bench at the four crossings of the ranges, outside CI (about an hour, two runs at once)
     make step-zero CORNER=ff_hot VDD=1.32 VCM=0.66   # the zero-input run at one corner, outside CI (about an hour)
-    make drift-mismatch                              # the zero-input run on eight mismatch samples at tt, outside CI
+    make drift-mismatch                              # the zero-input run on eight mismatch samples at tt, outside CI (JOBS=4 for four at a time)
 
 `.ci/run` installs what a fresh machine lacks and runs `make test`.
 
@@ -113,7 +113,7 @@ the specification; only its last line SIGNOFF PASS means signed off.
 | benches/ | ngspice decks and the command benches (step, loop, settling) |
 | layout/ | the Magic script that draws the E1 slice (`make layout`) |
 | signoff/ | the configurations, the locked limits and the open items |
-| records/ | a configuration of runs that are recorded outside CI (zero input, its mismatch samples) |
+| records/ | a configuration of runs that are recorded outside CI (zero-input mismatch samples, the seeded kT/C check) |
 | crossings/ | the configuration of the crossings of the ranges, outside CI |
 | doc/ | design notes and the design review |
 | tests/ | pytest tests of the mapping, the measurements and the sequencer's controls |
