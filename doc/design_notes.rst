@@ -1929,3 +1929,44 @@ redrawn by the layout script and signs off on its own configuration (DRC, LVS an
 ``signoff run`` of the slice). The path differs by 0.12% of C1 from phase to phase around the trim,
 which a trim cannot remove; the couplings themselves are the switches' own strips and would only
 fall with narrower switches.
+
+The drift after reset with zero input
+-------------------------------------
+
+The zero-input run was made at each corner on the circuit of 6dd8f73 (``make step-zero`` and
+``make drift-mismatch``, extracted slice), and compared with the half-sum of the step pair of the
+same circuit (clean-clone CI run of 2be361b, whose circuit is the same):
+
+=========  =====================  ==========================  ==========
+corner     half-sum of the pair   zero input, worst sample    difference
+=========  =====================  ==========================  ==========
+tt         0.715 mV               0.874 mV (sample 42)        -0.159 mV
+ss_cold    1.097 mV               0.821 mV (sample 41)        +0.276 mV
+ff_hot     2.253 mV               1.785 mV (sample 41)        +0.468 mV
+=========  =====================  ==========================  ==========
+
+The half-sum also carries the part of the error that is even in the step, such as opening charge
+and leakage that depend on the plates' levels, and it misses the zero-input drift by more than
+0.2 mV at ss_cold and ff_hot. ``drift_after_reset`` therefore reads ``step_zero`` at every corner,
+and CI runs one more whole-filter transient a corner. ``step`` still prints the half-sum as
+``drift_mv``, which no row judges.
+
+The zero-input output is not a steady offset that settles with the step response. At ff_hot it
+swings to -1.35 mV at sample 21 and to +1.79 mV at sample 41, and at tt to -0.61 mV near sample 21
+and +0.87 mV at sample 42. It is the filter's ringing from a state that the release of reset
+leaves behind. Two runs outside the locked corners show how strongly it depends on the devices:
+
+==================================================  ===========================  ==============
+run (zero input, 48 samples, extracted slice)       worst sample                 circuit
+==================================================  ===========================  ==============
+ff, 1.32 V, 27 C                                    -4.185 mV (sample 22)        6dd8f73
+ff, 1.08 V, 70 C, held-off NMOS on the resets       1.776 mV                     2be361b (CI)
+ff, 1.08 V, 70 C, replicas on the resets            1.847 mV (sample 40)         791b9de
+==================================================  ===========================  ==============
+
+At ff and 27 C the off switches leak about ten times less than at 70 C, yet the output rings to
+4.2 mV, so the drift at ff is made by charge that the switches leave when reset releases and the
+phases start, and at 70 C the leakage happens to cancel part of it. The replicas on E2's and E3's
+resets took about 8 pA off each of those nodes at 1.08 V, but the drift there did not fall
+(1.776 mV to 1.847 mV), so that leakage was not its cause either. The reset release has not been
+traced charge by charge. ff at 27 C lies inside the specified range, and no row holds it.
