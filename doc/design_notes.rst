@@ -781,13 +781,14 @@ The passives are crossed at the transistors' own supply and temperature rather t
 27 C, so that each crossing differs from its locked corner in one respect and the two figures can
 be compared directly. The hbt corner follows the transistors (no HBT is used).
 
-Each block's shortest bench was run once at each crossing (``signoff sim`` of the crossings
-configuration, one run a bench and corner), and at ss_cold and ff_hot for comparison
-(``signoff sim`` of the models configuration). The figures of ``e1_loop``, ``e1_settle`` and
-``sections`` come from the extracted E1 slice with the other stages from their schematics, and
-every other figure from the schematic. The ff_hot offset estimate is the earlier run of
-``sections`` in the project overview's results and was not repeated. The step, noise and leakage
-benches were not run at the crossings.
+Each block's shortest bench was run once at each crossing (``make crossings`` on the circuit of
+be9a6c6, with the replicas on E2's and E3's resets and C1's trim, one run a bench and corner,
+without the mismatch rows). The figures of ``e1_loop``, ``e1_settle`` and ``sections`` come from
+the extracted E1 slice with the other stages from their schematics, and every other figure from
+the schematic. The ss_cold and ff_hot columns of the slice's benches are from the clean-clone CI
+run of 68dc8ee, ``injection`` from ``signoff sim`` at 6dd8f73, and the other blocks' from the
+earlier run of this table, since none of them has changed. The step, noise and leakage benches
+were not run at the crossings.
 
 =========  ==============================  ==============  =======  ============  ===========  ======  ==========  ==========
 bench      figure                          limit           ss_cold  ss_cold_high  ss_cold_bcs  ff_hot  ff_hot_low  ff_hot_wcs
@@ -795,45 +796,37 @@ bench      figure                          limit           ss_cold  ss_cold_high
 amps       least phase margin (deg)        55 min          81.8     83.5          71.4         69.3    67.9        79.9
 ota_open   least DC gain of E1 to E4 (dB)  66 min, budget  75.6     76.6          75.0         72.3    71.2        72.7
 ota_open   DC gain of E5 (dB)              66 min, budget  68.25    70.24         68.10        68.64   65.998      68.59
-ota_open   OTA and bias current (uA)       none here       82.0     92.4          99.5         153.6   140.5       127.2
+ota_open   OTA and bias current (uA)       none here       82.0     92.3          99.5         153.6   140.5       127.3
 bias_op    each output at 0.3 V (uA)       none            0.780    0.835         0.955        1.341   1.271       1.094
 startup    start_us                        20 max          1.67     1.83          1.53         1.47    1.43        1.61
 switches   ron_sum_ohm                     none            4626     564           4626         174     342         174
-switches   q_inj_fc                        none            0.48     0.84          0.58         2.33    1.34        1.95
+switches   q_inj_fc                        none            0.48     0.79          0.55         2.33    1.27        1.86
 drivers    t_sum_open_ns                   before bus      1.01     0.66          1.01         0.53    0.72        0.53
-drivers    t_bus_open_ns                                   2.89     1.89          2.89         1.53    2.06        1.53
-injection  tgate_sum, each side (aF)       75, budget      -117     -448          -117         -261    -188        -261
-e1_loop    pm_deg, least                   55 min          75.15    71.31         69.41        66.80   65.26       72.84
-e1_settle  settle_us, worst phase          6 max           3.34     3.17          3.28         5.46    5.08        4.93
-sections   dc_offset_frame2_mv             -1 to +1        +0.38    +1.40         +0.48        +16.3   +13.66      +13.69
+drivers    t_bus_open_ns                                   2.89     1.91          2.94         1.53    2.07        1.54
+injection  tgate_sum, each side (aF)       none            -121     -470          -121         -304    -228        -304
+e1_loop    pm_deg, least                   55 min          76.54    75.75         69.92        70.39   69.56       75.29
+e1_settle  settle_us, worst phase          6 max           4.070    3.164         4.496        3.180   3.188       3.174
+sections   dc_offset_frame2_mv             -1 to +1        +0.601   +0.641        +0.713       -1.183  +0.746      -0.810
 =========  ==============================  ==============  =======  ============  ===========  ======  ==========  ==========
 
-The ``e1_settle`` figures of this table were read against the end of the phase, before the bench
-read settling against the final value (section E1 settling against the final value).
+Every locked row holds at every crossing, and so does the offset estimate, which misses at ff_hot
+itself (-1.183 mV). The least margins stay at
+ff_hot_low: E1's loop reads 69.56 deg in T with the reset closed, and the E5 follower 67.9 deg.
+At ss_cold_bcs the least amplifier margin (E5 again) falls from 81.8 deg to 71.4 deg, with 22% more
+bias current through the bcs resistor, and E1 settles in 4.50 us in T1. Start-up stays under
+2 us. The supply current row holds at tt only, and the OTAs and bias draw 140.5 uA at ff_hot_low
+against 153.6 uA at ff_hot. On-resistance, driver delays and the injection into ideal sources
+follow the transistors and the supply alone, so in them ss_cold_bcs repeats ss_cold and
+ff_hot_wcs repeats ff_hot. Each driver opens the summing side before the bus side at every
+corner.
 
-Every locked row holds at every crossing. Two crossings set a new least margin, both at
-ff_hot_low: E1's loop reads 65.3 deg in T with the reset closed against 66.8 deg at ff_hot, and
-the E5 follower 67.9 deg against 69.3 deg. At ss_cold_bcs the least amplifier margin (E5 again)
-falls from 81.8 deg to 71.4 deg, with 22% more bias current through the bcs resistor. E1's least
-margin at ss_cold_high is 71.3 deg in T1 against 75.2 deg at ss_cold, where E1's GBW rises from
-4.1 MHz to 4.7 MHz. The slowest settling stays at ff_hot (5.46 us in T1), and start-up stays
-under 2 us. The supply current row holds at tt only, and the OTAs and bias draw 140.5 uA at
-ff_hot_low against 153.6 uA at ff_hot. On-resistance, driver delays and the injection into
-ideal sources follow the transistors and the supply alone, so in them ss_cold_bcs repeats
-ss_cold and ff_hot_wcs repeats ff_hot. Each driver opens the summing side before the bus side
-at every corner.
-
-Two figures miss at a crossing.
-
-The offset estimate reads +1.40 mV at ss_cold_high, where ss_cold meets its row (+0.38 mV). The
-opening charge of the wide summing-node switches grows at the high supply (``injection``:
-tgate_sum -448 aF against -117 aF at ss_cold, tgate_sum3 -233 aF against -94 aF, tgate_reset
--181 aF against -81 aF). The PMOS to NMOS width ratio of 1.25 was set on the locked corners,
-where the two channel charges move together, and on the high supply at ss they no longer
-balance. The residuals of E1's charge equation grow from -0.9 mV to -1.1 mV at ss_cold to
--1.5 mV to -2.0 mV at ss_cold_high. Both ff crossings stay near ff_hot (+13.7 mV against
-+16.3 mV). The offset estimate misses its row at tt and ff_hot already, so the crossings add one
-corner to that open item, and no fix was tried here.
+The offset estimate, which read +1.40 mV at ss_cold_high and +13.7 mV at both ff crossings in
+the earlier run of this table, before the held-off NMOS, the narrow CI4 switch, C1's own reset
+cell and the leakage replicas, now reads within +-0.81 mV at every crossing. The opening charge of
+``tgate_sum`` still grows at the high supply (-470 aF at ss_cold_high against -121 aF at ss_cold),
+because the PMOS to NMOS ratio of 1.25 was set on the locked corners, but the estimate no longer
+follows it. The drift after reset was not run at the crossings; at ff, 1.32 V, 27 C, which no
+crossing holds, it rings to -4.19 mV (section The drift after reset with zero input).
 
 E5's DC gain as a follower falls to 65.998 dB at ff_hot_low, against the budget of 66 dB at every
 corner and output level, at an output of vcm + 0.3 V (0.84 V on 1.08 V). A sweep of the output
@@ -1986,3 +1979,25 @@ half-sum of the pair, worst sample    0.715 mV      0.711 mV      2.253 mV      
 The proportional part falls by 0.79% at tt and at ff_hot alike, as a capacitive path would, and
 the downward step now meets 2% at ff_hot. ff_hot keeps about 0.4% more than tt, which this path
 does not explain. ss_cold was not run with the trim before the clean-clone CI run.
+
+The zero-input run on fixed-seed mismatch samples at tt (``make drift-mismatch JOBS=4``, circuit
+of 6dd8f73, extracted slice) reads as follows, with the output's offset before the step. The
+eighth sample was stopped after about a third of its run to give the clean-clone CI run the cores,
+so seven of the eight samples were run.
+
+=========  ==========================  ===================
+sample     drift, worst sample         offset before step
+=========  ==========================  ===================
+nominal    0.874 mV (sample 42)        -0.305 mV
+1          0.846 mV (sample 43)        -0.678 mV
+2          0.906 mV (sample 42)        -0.509 mV
+3          0.832 mV (sample 43)        -0.896 mV
+4          0.897 mV                    -1.936 mV
+5          0.869 mV                    -0.766 mV
+6          0.905 mV                    -0.191 mV
+7          0.857 mV                    -0.940 mV
+=========  ==========================  ===================
+
+Mismatch moves the drift by less than 0.05 mV, because E1's offset is auto-zeroed through CI4
+and the drift is made by charge that every sample shares. The offset before the step, which no
+row limits, spreads from -0.19 mV to -1.94 mV.
