@@ -1967,14 +1967,14 @@ traced charge by charge. ff at 27 C lies inside the specified range, and no row 
 With the trim, the step pair reads (``signoff sim`` of ``step`` at df12939, extracted slice, the
 circuit with the replicas on E2's and E3's resets; before it, the clean-clone CI run of 2be361b):
 
-====================================  ============  ============  ============  ============
-figure                                tt before     tt after      ff_hot before ff_hot after
-====================================  ============  ============  ============  ============
-upward step error                     0.703%        0.329%        0.560%        0.693%
-downward step error                   1.386%        0.534%        2.551%        1.755%
-proportional part, worst sample       1.038%        0.248%        1.451%        0.667%
-half-sum of the pair, worst sample    0.715 mV      0.711 mV      2.253 mV      2.269 mV
-====================================  ============  ============  ============  ============
+====================================  ============  ============  =============  ============
+figure                                tt before     tt after      ff_hot before  ff_hot after
+====================================  ============  ============  =============  ============
+upward step error                     0.703%        0.329%        0.560%         0.693%
+downward step error                   1.386%        0.534%        2.551%         1.755%
+proportional part, worst sample       1.038%        0.248%        1.451%         0.667%
+half-sum of the pair, worst sample    0.715 mV      0.711 mV      2.253 mV       2.269 mV
+====================================  ============  ============  =============  ============
 
 The proportional part falls by 0.79% at tt and at ff_hot alike, as a capacitive path would, and
 the downward step now meets 2% at ff_hot. ff_hot keeps about 0.4% more than tt, which this path
