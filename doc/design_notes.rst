@@ -809,6 +809,11 @@ e1_settle  settle_us, worst phase          6 max           4.070    3.164       
 sections   dc_offset_frame2_mv             -1 to +1        +0.601   +0.641        +0.713       -1.183  +0.746      -0.810
 =========  ==============================  ==============  =======  ============  ===========  ======  ==========  ==========
 
+The first rerun of ``make crossings`` also ran the mismatch rows, because ``signoff sim`` runs
+every row with samples unless told otherwise, and it had started eight samples of ``e1_loop`` at
+ss_cold_high when it was stopped. The target now passes ``--samples 0``, since the crossings are
+about the ranges and the mismatch rows are held at tt.
+
 Every locked row holds at every crossing, and so does the offset estimate, which misses at ff_hot
 itself (-1.183 mV). The least margins stay at
 ff_hot_low: E1's loop reads 69.56 deg in T with the reset closed, and the E5 follower 67.9 deg.
