@@ -19,8 +19,9 @@ RESET = frozenset({"c1_rst", "cin_sum", "cin_vcm", "e2_rst", "e4_rst", "e3_rst",
 ZEROED = frozenset({"ci4_1", "ci4_2", "ci4_3", "ci4_4"})
 
 
-def controls(phase, tick):
-    """The set of controls that are high during a tick of a phase."""
+def controls(phase, tick, clearing=False):
+    """The set of controls that are high during a tick of a phase. In the frame that follows reset
+    (clearing) C1 stays shorted."""
     if phase not in PHASES or not 0 <= tick < TICKS:
         raise ValueError(f"no tick {tick} of phase {phase}")
     on = set()
@@ -37,6 +38,7 @@ def controls(phase, tick):
         on |= {"c3a"} if phase == "T4" and settle else set()
         on |= {"hold"} if phase == "T4" and tick >= 5 else set()
     on |= {"e2_rst", "e4_rst"} if early else set()
+    on |= {"c1_rst"} if clearing else set()
     return frozenset(on)
 
 

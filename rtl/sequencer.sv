@@ -28,6 +28,7 @@ module sequencer (
     logic [2:0] tick, next_tick;
     logic [2:0] phase, next_phase;
     logic [16:0] next_ctrl;
+    logic clearing, next_clearing;
 
     always_comb begin
         next_tick  = tick + 3'd1;
@@ -63,18 +64,24 @@ module sequencer (
         return c;
     endfunction
 
-    assign next_ctrl = controls(next_phase, next_tick);
+    // the frame after reset runs with C1 shorted, up to tick 1 of the next T
+    assign next_clearing = clearing && !(next_phase == 3'd0 && next_tick == 3'd1);
+    assign next_ctrl = controls(next_phase, next_tick) | (17'(next_clearing) << E1_SHORT);
 
-    // reset holds tick 1 of T with every array capacitor connected, which clears all stored charge
+    // Reset holds tick 1 of T with every array capacitor connected, which clears all stored charge.
+    // Releasing every array at once would leave each memory a charge unlike that of its own phase
+    // end, so each is cleared again in its own phase of a frame in which E1 stays in unity gain.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            tick  <= 3'd1;
-            phase <= 3'd0;
-            ctrl  <= RESET_STATE;
+            tick     <= 3'd1;
+            phase    <= 3'd0;
+            ctrl     <= RESET_STATE;
+            clearing <= 1'b1;
         end else begin
-            tick  <= next_tick;
-            phase <= next_phase;
-            ctrl  <= next_ctrl;
+            tick     <= next_tick;
+            phase    <= next_phase;
+            ctrl     <= next_ctrl;
+            clearing <= next_clearing;
         end
     end
 

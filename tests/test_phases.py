@@ -28,13 +28,29 @@ def test_reset_state(dump):
 
 def test_every_tick_matches_the_sequencer(dump):
     expected = []
-    phase, tick = 0, 2
+    phase, tick, clearing = 0, 2, True
     for _ in range(90):
-        expected.append(bits(phases.controls(phases.PHASES[phase], tick)))
+        clearing = clearing and not (phase == 0 and tick == 1)
+        expected.append(bits(phases.controls(phases.PHASES[phase], tick, clearing)))
         tick += 1
         if tick == phases.TICKS:
             tick, phase = 0, (phase + 1) % len(phases.PHASES)
     assert [word for kind, word in dump[1:]] == expected
+
+
+def test_c1_stays_shorted_for_one_frame_after_reset(dump):
+    words = [word for kind, word in dump[1:]]
+    c1 = phases.CONTROLS.index("c1_rst")
+    frame = phases.TICKS * len(phases.PHASES)
+
+    # the dump starts at tick 2 of T, and the clearing ends at tick 1 of the next T
+    cleared = frame - 1
+    assert all(word[c1] == "1" for word in words[:cleared])
+    assert words[cleared + 4][c1] == "0"
+    for index in range(cleared, len(words)):
+        count = index + 2
+        phase = phases.PHASES[(count // phases.TICKS) % len(phases.PHASES)]
+        assert words[index] == bits(phases.controls(phase, count % phases.TICKS))
 
 
 def test_a_changed_tick_is_seen():
