@@ -76,6 +76,7 @@ rusage all
 """
 
 SAVED = ("v(vout)", "vsupply#branch", "v(xdut.e1_out)")
+RELEASE_FRAMES = STEP_FRAME + SAMPLES
 
 
 def deck(header, netlist, amplitude, samples=SAMPLES, saved=SAVED, output="step.txt"):
@@ -170,6 +171,58 @@ def e1_levels(time, e1_out, vcm, samples=SAMPLES):
     return levels[1:] - levels[0]
 
 
+def section_levels(time, e1_out, vcm, frames):
+    """P0 to P4 of frames 0 .. frames-1, read as vcm less E1's output at the end of each phase."""
+    instants = [frame_start(frame) + (8 * phase + 7.9) * TICK for frame in range(frames) for phase in range(5)]
+    return (vcm - measure.sample(time, e1_out, instants)).reshape(frames, 5).T
+
+
+def section_residuals(levels, b=mapping.B_SECTIONS, c=mapping.C_SHARED):
+    """Charge each section adds in each frame, in volts at E1's output: the residual of
+    (1 + b D + c D^2) P_i = P_(i-1) with every state before frame 0 taken as zero, so that frames 0
+    and 1 also carry what reset leaves in the memories."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 2 or levels.shape[0] != 5 or levels.shape[1] < 3:
+        raise measure.MeasureError(f"expected P0 to P4 over at least 3 frames, got shape {levels.shape}")
+    padded = np.concatenate((np.zeros((5, 2)), levels), axis=1)
+    now, last, before = padded[1:, 2:], padded[1:, 1:-1], padded[1:, :-2]
+    b = np.asarray(b, dtype=float)[:, None]
+    return (1 + b + c) * now - (b + 2 * c) * last + c * before - padded[:-1, 2:]
+
+
+def replay(p0, residuals, b=mapping.B_SECTIONS, c=mapping.C_SHARED):
+    """P4 of each frame from zero states, with input p0 and each section's residuals added."""
+    residuals = np.asarray(residuals, dtype=float)
+    frames = residuals.shape[1]
+    levels = np.zeros((5, frames + 2))
+    levels[0, 2:] = p0
+    for frame in range(2, frames + 2):
+        for section in range(1, 5):
+            value = b[section - 1]
+            levels[section, frame] = (levels[section - 1, frame] + residuals[section - 1, frame - 2]
+                                      + (value + 2 * c) * levels[section, frame - 1] - c * levels[section, frame - 2]) / (1 + value + c)
+    return levels[4, 2:]
+
+
+def release_split(levels, settled_from=10):
+    """Split the drift of P4 after frame 1 into the part made by what reset leaves in frames 0 and 1
+    (the residuals there less their settled value) and the part made by the settled residuals and P0
+    from frame 0 on. Returns both drifts and the settled residuals, in volts."""
+    levels = np.asarray(levels, dtype=float)
+    residuals = section_residuals(levels)
+    if residuals.shape[1] < settled_from + 5:
+        raise measure.MeasureError(f"{residuals.shape[1]} frames leave too few settled frames")
+    settled = np.median(residuals[:, settled_from:], axis=1)
+    steady = np.repeat(settled[:, None], residuals.shape[1], axis=1)
+    released = replay(np.zeros(residuals.shape[1]), residuals - steady)
+    held = replay(levels[0], steady)
+
+    def drift(output):
+        return float(np.max(np.abs(output[2:] - output[1])))
+
+    return drift(released), drift(held), settled
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="step response of the whole filter, upward and downward at once")
     parser.add_argument("--amplitude", type=float, default=0.2, help="step in volts; 0 runs the zero-input drift alone")
@@ -187,6 +240,7 @@ def main(argv=None):
         for folder, process in runs:
             time, (vout, supply, e1_out) = finish(folder, process)
             waveforms.append((time, vout, supply))
+            e1_waveform = e1_out
             e1.append(e1_levels(time, e1_out, vcm, arguments.samples))
     finally:
         # a failed run leaves no orphan beside it
@@ -202,6 +256,12 @@ def main(argv=None):
         else:
             result, measured, ideal = figures(*waveforms[0], vcm, 0.0, arguments.samples)
             rows = np.column_stack((measured, ideal, e1[0]))
+            if arguments.samples == SAMPLES:
+                levels = section_levels(waveforms[0][0], e1_waveform, vcm, RELEASE_FRAMES)
+                released, held, settled = release_split(levels)
+                result["release_drift_mv"], result["settled_drift_mv"] = released * 1e3, held * 1e3
+                for section, value in enumerate(settled, 1):
+                    result[f"settled_residual{section}_mv"] = value * 1e3
             table.write("frame,measured_v,ideal_v,e1_v\n")
         for frame, row in enumerate(rows):
             table.write(",".join([str(frame)] + [f"{value:.6e}" for value in row]) + "\n")

@@ -116,3 +116,70 @@ def test_e1_levels_read_t4_against_the_frame_before():
     assert np.allclose(levels, 0.1, atol=1e-9)
     with pytest.raises(measure.MeasureError):
         step.e1_levels(time[:1000], e1_out[:1000], 0.6)
+
+
+def levels_from(p0, residuals):
+    """P0 to P4 of a run whose sections add the given residuals, by the ideal recursion."""
+    residuals = np.asarray(residuals, dtype=float)
+    frames = residuals.shape[1]
+    levels = np.zeros((5, frames))
+    levels[0] = p0
+    stages = np.asarray(p0, dtype=float) * np.ones(frames)
+    for section in range(1, 5):
+        b, c = mapping.B_SECTIONS[section - 1], mapping.C_SHARED
+        out = np.zeros(frames + 2)
+        for frame in range(frames):
+            out[frame + 2] = (stages[frame] + residuals[section - 1, frame] + (b + 2 * c) * out[frame + 1] - c * out[frame]) / (1 + b + c)
+        stages = out[2:]
+        levels[section] = stages
+    return levels
+
+
+def test_residuals_are_recovered():
+    residuals = np.zeros((4, 50))
+    residuals[1] = 0.4e-3
+    residuals[0, :2] = [-12e-3, -18e-3]
+    levels = levels_from(np.full(50, -0.2e-3), residuals)
+    assert np.allclose(step.section_residuals(levels), residuals, atol=1e-12)
+    assert np.allclose(step.replay(levels[0], residuals), levels[4], atol=1e-12)
+
+
+def test_settled_residual_drifts_with_the_step_response():
+    residuals = np.full((4, 50), 0.0)
+    residuals[0] = 1e-3
+    released, held, settled = step.release_split(levels_from(np.zeros(50), residuals))
+    response = mapping.step_response(50) * 1e-3
+    assert held == pytest.approx(np.max(np.abs(response[2:] - response[1])), rel=1e-9)
+    assert 1e-3 < held < 1.2e-3
+    assert released == pytest.approx(0, abs=1e-12)
+    assert settled == pytest.approx([1e-3, 0, 0, 0], abs=1e-12)
+
+
+def test_release_kick_is_told_from_the_settled_part_in_either_sign():
+    for sign in (1, -1):
+        residuals = np.zeros((4, 50))
+        residuals[3] = sign * 0.5e-3
+        residuals[0, :2] = sign * np.array([-13e-3, -18e-3])
+        released, held, _ = step.release_split(levels_from(np.zeros(50), residuals))
+        kick = np.zeros((4, 50))
+        kick[0, :2] = residuals[0, :2]
+        alone = step.replay(np.zeros(50), kick)
+        assert released == pytest.approx(np.max(np.abs(alone[2:] - alone[1])), rel=1e-9)
+        assert released > 1e-3
+        assert held == pytest.approx(0.5e-3, rel=0.2)
+
+
+def test_release_split_refuses_garbled_levels():
+    with pytest.raises(measure.MeasureError):
+        step.section_residuals(np.zeros((4, 50)))
+    with pytest.raises(measure.MeasureError):
+        step.release_split(np.zeros((5, 12)))
+
+
+def test_section_levels_read_each_phase_end():
+    time = np.linspace(0, step.frame_start(4), 400001)
+    count = np.floor((time - step.FIRST_FRAME) / (8 * step.TICK)).astype(int)
+    e1_out = 0.6 - 1e-3 * np.clip(count, 0, None)
+    levels = step.section_levels(time, e1_out, 0.6, 3)
+    assert levels.shape == (5, 3)
+    assert levels[:, 2] * 1e3 == pytest.approx([10, 11, 12, 13, 14], abs=1e-6)
