@@ -20,8 +20,8 @@ ZEROED = frozenset({"ci4_1", "ci4_2", "ci4_3", "ci4_4"})
 
 
 def controls(phase, tick, clearing=False):
-    """The set of controls that are high during a tick of a phase. In the frame that follows reset
-    (clearing) C1 stays shorted."""
+    """The set of controls that are high during a tick of a phase. In the two frames that follow
+    reset (clearing) C1 stays shorted."""
     if phase not in PHASES or not 0 <= tick < TICKS:
         raise ValueError(f"no tick {tick} of phase {phase}")
     on = set()

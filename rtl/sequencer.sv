@@ -28,7 +28,7 @@ module sequencer (
     logic [2:0] tick, next_tick;
     logic [2:0] phase, next_phase;
     logic [16:0] next_ctrl;
-    logic clearing, next_clearing;
+    logic [1:0] clearing, next_clearing;
 
     always_comb begin
         next_tick  = tick + 3'd1;
@@ -64,19 +64,20 @@ module sequencer (
         return c;
     endfunction
 
-    // the frame after reset runs with C1 shorted, up to tick 1 of the next T
-    assign next_clearing = clearing && !(next_phase == 3'd0 && next_tick == 3'd1);
-    assign next_ctrl = controls(next_phase, next_tick) | (17'(next_clearing) << E1_SHORT);
+    // the two frames after reset run with C1 shorted, each counted down at tick 1 of T
+    assign next_clearing = (clearing != 2'd0 && next_phase == 3'd0 && next_tick == 3'd1) ? clearing - 2'd1 : clearing;
+    assign next_ctrl = controls(next_phase, next_tick) | (17'(next_clearing != 2'd0) << E1_SHORT);
 
     // Reset holds tick 1 of T with every array capacitor connected, which clears all stored charge.
     // Releasing every array at once would leave each memory a charge unlike that of its own phase
-    // end, so each is cleared again in its own phase of a frame in which E1 stays in unity gain.
+    // end, so each is cleared again at its own phase end while E1 stays in unity gain. CD4_i keeps
+    // E2's first difference against CD2_i, so it is clear only in the second such frame.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tick     <= 3'd1;
             phase    <= 3'd0;
             ctrl     <= RESET_STATE;
-            clearing <= 1'b1;
+            clearing <= 2'd2;
         end else begin
             tick     <= next_tick;
             phase    <= next_phase;

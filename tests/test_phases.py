@@ -28,23 +28,23 @@ def test_reset_state(dump):
 
 def test_every_tick_matches_the_sequencer(dump):
     expected = []
-    phase, tick, clearing = 0, 2, True
+    phase, tick, clearing = 0, 2, 2
     for _ in range(90):
-        clearing = clearing and not (phase == 0 and tick == 1)
-        expected.append(bits(phases.controls(phases.PHASES[phase], tick, clearing)))
+        clearing -= 1 if clearing and phase == 0 and tick == 1 else 0
+        expected.append(bits(phases.controls(phases.PHASES[phase], tick, clearing > 0)))
         tick += 1
         if tick == phases.TICKS:
             tick, phase = 0, (phase + 1) % len(phases.PHASES)
     assert [word for kind, word in dump[1:]] == expected
 
 
-def test_c1_stays_shorted_for_one_frame_after_reset(dump):
+def test_c1_stays_shorted_for_two_frames_after_reset(dump):
     words = [word for kind, word in dump[1:]]
     c1 = phases.CONTROLS.index("c1_rst")
     frame = phases.TICKS * len(phases.PHASES)
 
-    # the dump starts at tick 2 of T, and the clearing ends at tick 1 of the next T
-    cleared = frame - 1
+    # the dump starts at tick 2 of T, and the clearing ends at tick 1 of the T two frames on
+    cleared = 2 * frame - 1
     assert all(word[c1] == "1" for word in words[:cleared])
     assert words[cleared + 4][c1] == "0"
     for index in range(cleared, len(words)):
