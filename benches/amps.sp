@@ -1,4 +1,4 @@
-amps: loop phase margin of e2, e3, e4 in each phase configuration and of the e5 follower
+amps: loop phase margin of e2, e3, e4 in each phase configuration and of the e5 follower; e2 also with its extra compensation
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
@@ -6,10 +6,11 @@ vcm cm 0 {vcm}
 * bias, one output per amplifier
 xbias1 vdd 0 ib_e2_t1 ib_e2_t2 ib_e2_t3 ib_e2_t4 ib_e4_t1 bias
 xbias2 vdd 0 ib_e4_t2 ib_e4_t3 ib_e4_t4 ib_e3 ib_e5 bias
+xbias3 vdd 0 ib_e2_t1c ib_e2_t2c ib_e2_t3c ib_e2_t4c 0 bias
 
 * e2 in t1
 vss_e2_t1 s_e2_t1 0 0
-xe2_t1 vdd s_e2_t1 cm n_e2_t1 o_e2_t1 ib_e2_t1 ota_e2
+xe2_t1 vdd s_e2_t1 cm n_e2_t1 o_e2_t1 ib_e2_t1 0 vdd vdd 0 ota_e2
 vp_e2_t1 o_e2_t1 f_e2_t1 dc 0 ac 0
 ip_e2_t1 0 f_e2_t1 dc 0 ac 0
 xcf_e2_t1 n_e2_t1 f_e2_t1 cap_cmim w=22.307u l=22.307u
@@ -19,7 +20,7 @@ xcl_e2_t1 cm f_e2_t1 cap_cmim w=105.36u l=105.36u
 
 * e2 in t2
 vss_e2_t2 s_e2_t2 0 0
-xe2_t2 vdd s_e2_t2 cm n_e2_t2 o_e2_t2 ib_e2_t2 ota_e2
+xe2_t2 vdd s_e2_t2 cm n_e2_t2 o_e2_t2 ib_e2_t2 0 vdd vdd 0 ota_e2
 vp_e2_t2 o_e2_t2 f_e2_t2 dc 0 ac 0
 ip_e2_t2 0 f_e2_t2 dc 0 ac 0
 xcf_e2_t2 n_e2_t2 f_e2_t2 cap_cmim w=22.307u l=22.307u
@@ -29,7 +30,7 @@ xcl_e2_t2 cm f_e2_t2 cap_cmim w=55.503u l=55.503u
 
 * e2 in t3
 vss_e2_t3 s_e2_t3 0 0
-xe2_t3 vdd s_e2_t3 cm n_e2_t3 o_e2_t3 ib_e2_t3 ota_e2
+xe2_t3 vdd s_e2_t3 cm n_e2_t3 o_e2_t3 ib_e2_t3 0 vdd vdd 0 ota_e2
 vp_e2_t3 o_e2_t3 f_e2_t3 dc 0 ac 0
 ip_e2_t3 0 f_e2_t3 dc 0 ac 0
 xcf_e2_t3 n_e2_t3 f_e2_t3 cap_cmim w=22.307u l=22.307u
@@ -39,13 +40,53 @@ xcl_e2_t3 cm f_e2_t3 cap_cmim w=44.532u l=44.532u
 
 * e2 in t4
 vss_e2_t4 s_e2_t4 0 0
-xe2_t4 vdd s_e2_t4 cm n_e2_t4 o_e2_t4 ib_e2_t4 ota_e2
+xe2_t4 vdd s_e2_t4 cm n_e2_t4 o_e2_t4 ib_e2_t4 0 vdd vdd 0 ota_e2
 vp_e2_t4 o_e2_t4 f_e2_t4 dc 0 ac 0
 ip_e2_t4 0 f_e2_t4 dc 0 ac 0
 xcf_e2_t4 n_e2_t4 f_e2_t4 cap_cmim w=22.307u l=22.307u
 rf_e2_t4 n_e2_t4 f_e2_t4 100meg
 xcs_e2_t4 n_e2_t4 cm cap_cmim w=63.928u l=63.928u
 xcl_e2_t4 cm f_e2_t4 cap_cmim w=40.772u l=40.772u
+
+* e2 in the last tick of t1
+vss_e2_t1c s_e2_t1c 0 0
+xe2_t1c vdd s_e2_t1c cm n_e2_t1c o_e2_t1c ib_e2_t1c vdd 0 0 vdd ota_e2
+vp_e2_t1c o_e2_t1c f_e2_t1c dc 0 ac 0
+ip_e2_t1c 0 f_e2_t1c dc 0 ac 0
+xcf_e2_t1c n_e2_t1c f_e2_t1c cap_cmim w=22.307u l=22.307u
+rf_e2_t1c n_e2_t1c f_e2_t1c 100meg
+xcs_e2_t1c n_e2_t1c cm cap_cmim w=24.726u l=24.726u
+xcl_e2_t1c cm f_e2_t1c cap_cmim w=105.36u l=105.36u
+
+* e2 in the last tick of t2
+vss_e2_t2c s_e2_t2c 0 0
+xe2_t2c vdd s_e2_t2c cm n_e2_t2c o_e2_t2c ib_e2_t2c vdd 0 0 vdd ota_e2
+vp_e2_t2c o_e2_t2c f_e2_t2c dc 0 ac 0
+ip_e2_t2c 0 f_e2_t2c dc 0 ac 0
+xcf_e2_t2c n_e2_t2c f_e2_t2c cap_cmim w=22.307u l=22.307u
+rf_e2_t2c n_e2_t2c f_e2_t2c 100meg
+xcs_e2_t2c n_e2_t2c cm cap_cmim w=46.962u l=46.962u
+xcl_e2_t2c cm f_e2_t2c cap_cmim w=55.503u l=55.503u
+
+* e2 in the last tick of t3
+vss_e2_t3c s_e2_t3c 0 0
+xe2_t3c vdd s_e2_t3c cm n_e2_t3c o_e2_t3c ib_e2_t3c vdd 0 0 vdd ota_e2
+vp_e2_t3c o_e2_t3c f_e2_t3c dc 0 ac 0
+ip_e2_t3c 0 f_e2_t3c dc 0 ac 0
+xcf_e2_t3c n_e2_t3c f_e2_t3c cap_cmim w=22.307u l=22.307u
+rf_e2_t3c n_e2_t3c f_e2_t3c 100meg
+xcs_e2_t3c n_e2_t3c cm cap_cmim w=58.533u l=58.533u
+xcl_e2_t3c cm f_e2_t3c cap_cmim w=44.532u l=44.532u
+
+* e2 in the last tick of t4
+vss_e2_t4c s_e2_t4c 0 0
+xe2_t4c vdd s_e2_t4c cm n_e2_t4c o_e2_t4c ib_e2_t4c vdd 0 0 vdd ota_e2
+vp_e2_t4c o_e2_t4c f_e2_t4c dc 0 ac 0
+ip_e2_t4c 0 f_e2_t4c dc 0 ac 0
+xcf_e2_t4c n_e2_t4c f_e2_t4c cap_cmim w=22.307u l=22.307u
+rf_e2_t4c n_e2_t4c f_e2_t4c 100meg
+xcs_e2_t4c n_e2_t4c cm cap_cmim w=63.928u l=63.928u
+xcl_e2_t4c cm f_e2_t4c cap_cmim w=40.772u l=40.772u
 
 * e4 in t1
 vss_e4_t1 s_e4_t1 0 0
@@ -108,8 +149,8 @@ vfb_e5 f_e5 n_e5 0
 .options method=gear reltol=1e-4
 
 .control
-save v(o_e2_t1) v(f_e2_t1) i(vp_e2_t1) v(o_e2_t2) v(f_e2_t2) i(vp_e2_t2) v(o_e2_t3) v(f_e2_t3) i(vp_e2_t3) v(o_e2_t4) v(f_e2_t4) i(vp_e2_t4) v(o_e4_t1) v(f_e4_t1) i(vp_e4_t1) v(o_e4_t2) v(f_e4_t2) i(vp_e4_t2) v(o_e4_t3) v(f_e4_t3) i(vp_e4_t3) v(o_e4_t4) v(f_e4_t4) i(vp_e4_t4) v(o_e3) v(f_e3) i(vp_e3) v(o_e5) v(f_e5) i(vp_e5)
-save v(n_e2_t1) v(n_e2_t2) v(n_e2_t3) v(n_e2_t4) v(n_e4_t1) v(n_e4_t2) v(n_e4_t3) v(n_e4_t4) v(n_e3) v(n_e5) i(vss_e2_t1) i(vss_e2_t2) i(vss_e2_t3) i(vss_e2_t4) i(vss_e4_t1) i(vss_e4_t2) i(vss_e4_t3) i(vss_e4_t4) i(vss_e3) i(vss_e5)
+save v(o_e2_t1c) v(f_e2_t1c) i(vp_e2_t1c) v(o_e2_t2c) v(f_e2_t2c) i(vp_e2_t2c) v(o_e2_t3c) v(f_e2_t3c) i(vp_e2_t3c) v(o_e2_t4c) v(f_e2_t4c) i(vp_e2_t4c) v(o_e2_t1) v(f_e2_t1) i(vp_e2_t1) v(o_e2_t2) v(f_e2_t2) i(vp_e2_t2) v(o_e2_t3) v(f_e2_t3) i(vp_e2_t3) v(o_e2_t4) v(f_e2_t4) i(vp_e2_t4) v(o_e4_t1) v(f_e4_t1) i(vp_e4_t1) v(o_e4_t2) v(f_e4_t2) i(vp_e4_t2) v(o_e4_t3) v(f_e4_t3) i(vp_e4_t3) v(o_e4_t4) v(f_e4_t4) i(vp_e4_t4) v(o_e3) v(f_e3) i(vp_e3) v(o_e5) v(f_e5) i(vp_e5)
+save v(n_e2_t1c) v(n_e2_t2c) v(n_e2_t3c) v(n_e2_t4c) v(n_e2_t1) v(n_e2_t2) v(n_e2_t3) v(n_e2_t4) v(n_e4_t1) v(n_e4_t2) v(n_e4_t3) v(n_e4_t4) v(n_e3) v(n_e5) i(vss_e2_t1) i(vss_e2_t2) i(vss_e2_t3) i(vss_e2_t4) i(vss_e4_t1) i(vss_e4_t2) i(vss_e4_t3) i(vss_e4_t4) i(vss_e3) i(vss_e5)
 op
 let idd_ua_e2 = i(vss_e2_t1)*1e6
 print idd_ua_e2
@@ -120,7 +161,7 @@ print idd_ua_e4
 let idd_ua_e5 = i(vss_e5)*1e6
 print idd_ua_e5
 
-foreach k e2_t1 e2_t2 e2_t3 e2_t4 e4_t1 e4_t2 e4_t3 e4_t4 e3 e5
+foreach k e2_t1 e2_t2 e2_t3 e2_t4 e2_t1c e2_t2c e2_t3c e2_t4c e4_t1 e4_t2 e4_t3 e4_t4 e3 e5
   * voltage injection
   alter vp_$k acmag=1
   ac dec 20 1 1g
@@ -192,6 +233,8 @@ if $?ugf_e2_t1
   let ugf_mhz_e2 = $ugf_e2_t1/1e6
   print ugf_mhz_e2
 end
+let gbw_mhz_e2_comp = $gbw_e2_t1c/1e6
+print gbw_mhz_e2_comp
 let gbw_mhz_e3 = $gbw_e3/1e6
 print gbw_mhz_e3
 if $?ugf_e3

@@ -15,7 +15,8 @@ import measure  # noqa: E402
 import phases  # noqa: E402
 
 # the tick whose switch state each configuration holds
-CONFIGURATIONS = {"t_reset": ("T", 3), "t_input": ("T", 5), "t1": ("T1", 5), "t2": ("T2", 5), "t3": ("T3", 5), "t4": ("T4", 5)}
+CONFIGURATIONS = {"t_reset": ("T", 3), "t_input": ("T", 5), "t1": ("T1", 5), "t2": ("T2", 5), "t3": ("T3", 5), "t4": ("T4", 5),
+                  "t1_last": ("T1", 7), "t2_last": ("T2", 7), "t3_last": ("T3", 7), "t4_last": ("T4", 7)}
 
 CONTROL = """\
 .control

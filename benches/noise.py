@@ -39,12 +39,14 @@ def state(section):
             f" + {{cd1_{section}}}*{SLICE}top{section}")
 
 
+# each switch state is the sequencer's in the tick that ends at the instant, so the last tick of Ti
+# holds E2's extra compensation
 EVENTS = {
-    "t_azero": {"on": {"c1_rst", "cin_sum", "cin_vcm", "c3a", "ci4_1", "ci4_2", "ci4_3", "ci4_4"},
+    "t_azero": {"on": phases.controls("T", 3),
                 "probes": (("reference", f"{SLICE}ci4_top1 - e4_out"), ("output", f"{CORE}c3a_bottom - {CORE}c3a_top"))},
-    "t_input": {"on": {"cin_sum", "cin_vin"},
+    "t_input": {"on": phases.controls("T", phases.TICKS - 1),
                 "probes": (("input", f"{{cin}}*{SLICE}cin_top - {{cin}}*{SLICE}cin_bottom"),)},
-    **{f"t{i}": {"on": {f"s{i}", f"ci4_{i}"} | ({"c3a", "hold"} if i == 4 else set()),
+    **{f"t{i}": {"on": phases.controls(f"T{i}", phases.TICKS - 1),
                  "probes": ((("c1", i), state(i)), (("cd1", i), f"{SLICE}bottom{i} - {SLICE}top{i}"),
                             (("cd2", i), f"{CORE}e2_bottom{i} - {CORE}e2_top{i}"),
                             (("cd4", i), f"{CORE}e4_bottom{i} - {CORE}e4_top{i}"))

@@ -45,7 +45,7 @@ xcl1_e1_t4 cm f_e1_t4 cap_cmim w=22.307u l=22.307u
 * e2 in t1
 vss_e2_t1 s_e2_t1 0 0
 vin_e2_t1 i_e2_t1 0 {vcm}
-xe2_t1 vdd s_e2_t1 i_e2_t1 n_e2_t1 o_e2_t1 ib_e2_t1 ota_e2
+xe2_t1 vdd s_e2_t1 i_e2_t1 n_e2_t1 o_e2_t1 ib_e2_t1 0 vdd vdd 0 ota_e2
 vp_e2_t1 o_e2_t1 f_e2_t1 dc 0 ac 0
 ip_e2_t1 0 f_e2_t1 dc 0 ac 0
 xcf_e2_t1 n_e2_t1 f_e2_t1 cap_cmim w=22.307u l=22.307u

@@ -11,7 +11,7 @@ TICK = 1.5625e-6
 TICKS = 8
 PHASES = ("T", "T1", "T2", "T3", "T4")
 
-CONTROLS = ("hold", "ci4_4", "ci4_3", "ci4_2", "ci4_1", "s4", "s3", "s2", "s1", "c3a", "e3_rst", "e4_rst", "e2_rst",
+CONTROLS = ("e2_comp", "hold", "ci4_4", "ci4_3", "ci4_2", "ci4_1", "s4", "s3", "s2", "s1", "c3a", "e3_rst", "e4_rst", "e2_rst",
             "cin_vin", "cin_vcm", "cin_sum", "c1_rst")
 
 RESET = frozenset({"c1_rst", "cin_sum", "cin_vcm", "e2_rst", "e4_rst", "e3_rst", "c3a", "s1", "s2", "s3", "s4",
@@ -36,6 +36,7 @@ def controls(phase, tick):
         on |= {f"s{section}", f"ci4_{section}"} if settle else set()
         on |= {"c3a"} if phase == "T4" and settle else set()
         on |= {"hold"} if phase == "T4" and tick >= 5 else set()
+        on |= {"e2_comp"} if tick == TICKS - 1 else set()
     on |= {"e2_rst", "e4_rst"} if early else set()
     return frozenset(on)
 

@@ -12,7 +12,7 @@ xdut vdd 0 ibias_e1 ibias_e2 ibias_e3 ibias_e4 ibias_e5 bias
 * loads
 vin cm 0 {vcm}
 xe1 vdd_ota 0 cm cm out1 ibias_e1 ota_e1
-xe2 vdd_ota 0 cm cm out2 ibias_e2 ota_e2
+xe2 vdd_ota 0 cm cm out2 ibias_e2 0 vdd_ota vdd_ota 0 ota_e2
 xe3 vdd_ota 0 cm cm out3 ibias_e3 ota_e3
 xe4 vdd_ota 0 cm cm out4 ibias_e4 ota_e4
 xe5 vdd_ota 0 cm cm out5 ibias_e5 ota_e5

@@ -4,7 +4,7 @@
 // ticks; every control is registered, so each changes on a clock edge and never glitches.
 module sequencer (
     input  logic [1:0]  in,   // {rst_n, clk}
-    output logic [16:0] ctrl
+    output logic [17:0] ctrl
 );
 
     localparam int E1_SHORT = 0;
@@ -18,8 +18,9 @@ module sequencer (
     localparam int SECTION1 = 8;   // SECTION1 + i - 1 for section i
     localparam int CI4_1    = 12;  // CI4_1 + i - 1 for section i
     localparam int HOLD     = 16;
+    localparam int E2_COMP  = 17;
 
-    localparam logic [16:0] RESET_STATE = 17'b0_1111_1111_1111_0111;
+    localparam logic [17:0] RESET_STATE = 18'b00_1111_1111_1111_0111;
 
     logic clk, rst_n;
     assign clk   = in[0];
@@ -27,7 +28,7 @@ module sequencer (
 
     logic [2:0] tick, next_tick;
     logic [2:0] phase, next_phase;
-    logic [16:0] next_ctrl;
+    logic [17:0] next_ctrl;
 
     always_comb begin
         next_tick  = tick + 3'd1;
@@ -36,8 +37,8 @@ module sequencer (
             next_phase = (phase == 3'd4) ? 3'd0 : phase + 3'd1;
     end
 
-    function automatic logic [16:0] controls(input logic [2:0] p, input logic [2:0] t);
-        logic [16:0] c;
+    function automatic logic [17:0] controls(input logic [2:0] p, input logic [2:0] t);
+        logic [17:0] c;
         logic input_phase, early, settle, zeroing;
         input_phase = (p == 3'd0);
         early       = (t == 3'd1) || (t == 3'd2);
@@ -60,6 +61,9 @@ module sequencer (
             c[CI4_1 + i - 1]    = zeroing || ((p == 3'(i)) && settle);
         end
         c[HOLD]     = (p == 3'd4) && t >= 3'd5;
+
+        // E2's extra compensation, once E2 has settled, until its CD4 plate is frozen
+        c[E2_COMP]  = !input_phase && t == 3'd7;
         return c;
     endfunction
 

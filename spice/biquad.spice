@@ -3,7 +3,7 @@
 
 .subckt biquad vdd vss vcm vin e1_amp_out e1_out vout
 + e1_sum e2_sum e2_out e3_sum e3_out e4_sum e4_out
-+ hold_c ci4_4_c ci4_3_c ci4_2_c ci4_1_c s4_c s3_c s2_c s1_c c3a_c e3_rst_c e4_rst_c e2_rst_c cin_vin_c cin_vcm_c cin_sum_c c1_rst_c
++ e2_comp_c hold_c ci4_4_c ci4_3_c ci4_2_c ci4_1_c s4_c s3_c s2_c s1_c c3a_c e3_rst_c e4_rst_c e2_rst_c cin_vin_c cin_vcm_c cin_sum_c c1_rst_c
 
 xbias vdd vss ibias_e1 ibias_e2 ibias_e3 ibias_e4 ibias_e5 bias
 
@@ -16,7 +16,7 @@ xe1 vdd vss vcm vin ibias_e1 e1_amp_out e1_out e1_sum e4_out vss
 
 xcore vdd vss vcm ibias_e2 ibias_e3 ibias_e4 ibias_e5 e1_out e4_out vout
 + e2_sum e2_out e3_sum e3_out e4_sum
-+ e2_rst e2_rst_b e4_rst e4_rst_b e3_rst e3_rst_b c3a_sum c3a_sum_b c3a_bus c3a_bus_b hold hold_b
++ e2_rst e2_rst_b e2_comp e2_comp_b e2_park e2_park_b e4_rst e4_rst_b e3_rst e3_rst_b c3a_sum c3a_sum_b c3a_bus c3a_bus_b hold hold_b
 + sum1 sum1_b bus1 bus1_b sum2 sum2_b bus2 bus2_b sum3 sum3_b bus3 bus3_b sum4 sum4_b bus4 bus4_b
 + core
 
@@ -26,12 +26,13 @@ xvcm_decap2 vcm vss cap_cmim w=58u l=58u
 xvcm_decap3 vcm vss cap_cmim w=58u l=58u
 xvcm_decap4 vcm vss cap_cmim w=58u l=58u
 
-* phase drivers: resets and hold open first, summing-node plates next, bus plates last
+* phase drivers: resets and hold open first, summing-node plates next, bus plates and E2's extra compensation last
 xdrive_c1_rst c1_rst_c c1_rst c1_rst_b vdd vss reset_driver
 xdrive_e2_rst e2_rst_c e2_rst e2_rst_b vdd vss reset_driver
 xdrive_e4_rst e4_rst_c e4_rst e4_rst_b vdd vss reset_driver
 xdrive_e3_rst e3_rst_c e3_rst e3_rst_b vdd vss reset_driver
 xdrive_hold hold_c hold hold_b vdd vss reset_driver
+xdrive_e2_comp e2_comp_c e2_comp e2_comp_b e2_park e2_park_b vdd vss comp_driver
 xdrive_cin_sum cin_sum_c cin_sum cin_sum_b cin_sum_late cin_sum_late_b vdd vss plate_driver
 xdrive_ci4_1 ci4_1_c ci4_1 ci4_1_b ci4_1_late ci4_1_late_b vdd vss plate_driver
 xdrive_ci4_2 ci4_2_c ci4_2 ci4_2_b ci4_2_late ci4_2_late_b vdd vss plate_driver

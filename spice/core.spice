@@ -2,11 +2,11 @@
 
 .subckt core vdd vss vcm ibias_e2 ibias_e3 ibias_e4 ibias_e5 e1_out e4_out vout
 + e2_sum e2_out e3_sum e3_out e4_sum
-+ e2_rst e2_rst_b e4_rst e4_rst_b e3_rst e3_rst_b c3a_sum c3a_sum_b c3a_bus c3a_bus_b hold hold_b
++ e2_rst e2_rst_b e2_comp e2_comp_b e2_park e2_park_b e4_rst e4_rst_b e3_rst e3_rst_b c3a_sum c3a_sum_b c3a_bus c3a_bus_b hold hold_b
 + sum1 sum1_b bus1 bus1_b sum2 sum2_b bus2 bus2_b sum3 sum3_b bus3 bus3_b sum4 sum4_b bus4 bus4_b
 
 * E2, first difference against CD2's memory
-xe2 vdd vss vcm e2_sum e2_out ibias_e2 ota_e2
+xe2 vdd vss vcm e2_sum e2_out ibias_e2 e2_comp e2_comp_b e2_park e2_park_b ota_e2
 xc2 e2_sum e2_out cap_unit
 xc2_reset e2_out e2_sum e2_rst e2_rst_b vdd vss vss tgate_reset
 xcd2 e2_top1 e2_top2 e2_top3 e2_top4 e2_bottom1 e2_bottom2 e2_bottom3 e2_bottom4 cd2_array

@@ -9,6 +9,7 @@ import mapping
 import measure
 import noise
 import noise_model
+import phases
 
 
 @pytest.fixture(scope="module")
@@ -273,3 +274,11 @@ def test_schematic_netlist_without_the_slice_fails(tmp_path):
     netlist.write_text(".subckt e1_slice a b\nX0 a b flat\n")
     with pytest.raises(measure.MeasureError, match="e1_slice"):
         noise.schematic_netlist(netlist, tmp_path / "out.spice")
+
+
+def test_each_section_is_sampled_with_e2s_extra_compensation():
+    for section in range(1, 5):
+        on = noise.EVENTS[f"t{section}"]["on"]
+        assert "e2_comp" in on and f"s{section}" in on
+        assert on == phases.controls(f"T{section}", phases.TICKS - 1)
+    assert "e2_comp" not in noise.EVENTS["t_azero"]["on"] | noise.EVENTS["t_input"]["on"]

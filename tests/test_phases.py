@@ -65,3 +65,13 @@ def test_each_ci4_serves_its_own_section():
     for section in range(1, 5):
         on = phases.controls(f"T{section}", 5)
         assert on & phases.ZEROED == {f"ci4_{section}"}
+
+
+def test_e2_compensation_only_in_the_last_tick_of_each_section():
+    for phase in phases.PHASES:
+        for tick in range(phases.TICKS):
+            on = phases.controls(phase, tick)
+            assert ("e2_comp" in on) == (phase != "T" and tick == phases.TICKS - 1), (phase, tick)
+            if "e2_comp" in on:
+                assert f"s{phases.PHASES.index(phase)}" in on and "e2_rst" not in on
+    assert "e2_comp" not in phases.RESET

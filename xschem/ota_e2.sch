@@ -10,6 +10,10 @@ C {ipin.sym} -300 -520 0 0 {name=p3 lab=inp}
 C {ipin.sym} -300 -500 0 0 {name=p4 lab=inn}
 C {opin.sym} -300 -480 0 0 {name=p5 lab=out}
 C {ipin.sym} -300 -460 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -300 -440 0 0 {name=p7 lab=comp}
+C {ipin.sym} -300 -420 0 0 {name=p8 lab=comp_b}
+C {ipin.sym} -300 -400 0 0 {name=p9 lab=park}
+C {ipin.sym} -300 -380 0 0 {name=p10 lab=park_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M8 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -78,3 +82,49 @@ C {sg13g2_pr/cap_cmim.sym} 2400 120 0 0 {name=C1 model=cap_cmim w=77.41u l=77.41
 C {lab_pin.sym} 2400 90 0 1 {name=l43 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 2400 150 0 1 {name=l44 sig_type=std_logic lab=out}
 T {cc 9 pf: gbw 3 mhz; sampled noise goes as 1/cc} 2430 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 120 0 0 {name=C2 model=cap_cmim w=77.41u l=77.41u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 90 0 1 {name=l45 sig_type=std_logic lab=shunt}
+C {lab_pin.sym} 3000 150 0 1 {name=l46 sig_type=std_logic lab=out}
+T {cc2 9 pf, as cc, in the last tick of a phase: gbw halves to 1.5 mhz, and the loop (about 0.3 us in t1) still settles within the tick} 3030 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -260 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -290 0 1 {name=l47 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2980 -260 0 0 {name=l48 sig_type=std_logic lab=comp}
+C {lab_pin.sym} 3020 -230 0 1 {name=l49 sig_type=std_logic lab=shunt}
+C {lab_pin.sym} 3020 -260 0 1 {name=l50 sig_type=std_logic lab=vss}
+T {cc2 onto m10's source, which carries its current to o1 and hardly moves with out} 2980 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -60 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -90 0 1 {name=l51 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2980 -60 0 0 {name=l52 sig_type=std_logic lab=comp_b}
+C {lab_pin.sym} 3020 -30 0 1 {name=l53 sig_type=std_logic lab=shunt}
+C {lab_pin.sym} 3020 -60 0 1 {name=l54 sig_type=std_logic lab=vdd}
+T {as wide as m13, so the two gate edges' overlap charges cancel} 2980 -15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -260 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -290 0 1 {name=l55 sig_type=std_logic lab=shunt}
+C {lab_pin.sym} 3580 -260 0 0 {name=l56 sig_type=std_logic lab=park}
+C {lab_pin.sym} 3620 -230 0 1 {name=l57 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 3620 -260 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {parks cc2 on the replica between last ticks; small, since shunt only follows out's slow moves} 3580 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -60 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -90 0 1 {name=l59 sig_type=std_logic lab=shunt}
+C {lab_pin.sym} 3580 -60 0 0 {name=l60 sig_type=std_logic lab=park_b}
+C {lab_pin.sym} 3620 -30 0 1 {name=l61 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 3620 -60 0 1 {name=l62 sig_type=std_logic lab=vdd}
+T {as m15} 3580 -15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -220 0 0 {name=M11 l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -250 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 -220 0 0 {name=l64 sig_type=std_logic lab=d1r}
+C {lab_pin.sym} 4220 -190 0 1 {name=l65 sig_type=std_logic lab=d1r}
+C {lab_pin.sym} 4220 -220 0 1 {name=l66 sig_type=std_logic lab=vdd}
+T {replica of m3 and m9, 2 units at their density: ref sits at c2's level, so connecting cc2 leaves c2 where it was} 4180 -175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=M17 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -30 0 1 {name=l71 sig_type=std_logic lab=d1r}
+C {lab_pin.sym} 4180 0 0 0 {name=l72 sig_type=std_logic lab=d1r}
+C {lab_pin.sym} 4220 30 0 1 {name=l73 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 4220 0 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {as m9} 4180 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 300 0 0 {name=M12 l=4u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 270 0 1 {name=l67 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 4180 300 0 0 {name=l68 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 4220 330 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 300 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {about 2 tail units: 15 um, not 16, since m5 runs at a lower vds; ref within 2.3 mv of c2 at every corner and supply} 4180 345 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 module sequencer_dump;
     logic clk = 0, rst_n = 0;
-    logic [16:0] ctrl;
+    logic [17:0] ctrl;
 
     sequencer dut (.in({rst_n, clk}), .ctrl(ctrl));
 
