@@ -115,16 +115,22 @@ C {lab_pin.sym} 4220 -250 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4180 -220 0 0 {name=l64 sig_type=std_logic lab=d1r}
 C {lab_pin.sym} 4220 -190 0 1 {name=l65 sig_type=std_logic lab=d1r}
 C {lab_pin.sym} 4220 -220 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {replica of m3 and m9, 2 units at their density: ref sits at c2's level, so connecting cc2 leaves c2 where it was} 4180 -175 0 0 0.2 0.2 {}
+T {half-circuit replica, 2 units at the density of m3, m9, m2 and m5: ref sits at c2's level, so connecting cc2 leaves c2 where it was} 4180 -175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=M17 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l71 sig_type=std_logic lab=d1r}
 C {lab_pin.sym} 4180 0 0 0 {name=l72 sig_type=std_logic lab=d1r}
 C {lab_pin.sym} 4220 30 0 1 {name=l73 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 4220 0 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {as m9} 4180 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 300 0 0 {name=M12 l=4u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 270 0 1 {name=l67 sig_type=std_logic lab=ref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 150 0 0 {name=M18 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 120 0 1 {name=l75 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 4180 150 0 0 {name=l76 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 4220 180 0 1 {name=l77 sig_type=std_logic lab=tailr}
+C {lab_pin.sym} 4220 150 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {as m2, gate on inp: the sink sees the tail's own vds, so ref follows c2 at every corner} 4180 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 300 0 0 {name=M12 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 270 0 1 {name=l67 sig_type=std_logic lab=tailr}
 C {lab_pin.sym} 4180 300 0 0 {name=l68 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 4220 330 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 300 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {about 2 tail units: 15 um, not 16, since m5 runs at a lower vds; ref within 2.3 mv of c2 at every corner and supply} 4180 345 0 0 0.2 0.2 {}
+T {2 tail units} 4180 345 0 0 0.2 0.2 {}
