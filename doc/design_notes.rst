@@ -1853,3 +1853,146 @@ enough that E1 partly follows its noise. With these two figures in place of the 
 would be 125 uV and the total 224 uV. The bench does not take the extracted slice's parasitics,
 the ``ktc_opening`` check ran at tt only, and the step and offset benches were not run, since no
 circuit changed.
+
+E2's extra compensation at the sampling instant
+-----------------------------------------------
+
+CD4_i's summing-side switch opens at the end of Ti and freezes E2's output noise on the plate,
+together with the part of E1's noise that E2 passes on. A Miller amplifier sampled after its loop
+has settled keeps about kT (1 + n) / (beta Cc), so a larger compensation lowers that noise as long
+as it is switched in after E2 has settled from its reset and the loop still settles before the
+switch opens. E2's loop in T1 crosses over at 1.18 MHz (``amps``, tt), and at 0.66 MHz with the
+compensation doubled, a time constant of 0.24 us against a tick of 1.5625 us.
+
+The sequencer's control ``e2_comp`` is high in tick 7 of T1 to T4 and low in T, where E2's output
+reaches no plate. Every other control keeps its timing.
+
+=====================  =========  ===============================================================
+port                   cell       description
+=====================  =========  ===============================================================
+``e2_comp_c``          biquad     control from the sequencer, bit 17, the most significant
+comp, comp_b           ota_e2     connect Cc2 to c2
+park, park_b           ota_e2     connect Cc2 to the replica level
+=====================  =========  ===============================================================
+
+Cc2 is 9 pF, equal to Cc, so E2's GBW halves (1.61 MHz against 3.10 MHz, ``amps``, tt). Its output
+plate sits on E2's output, and its other plate (``shunt``) is switched either to c2, the source of
+the output-side cascode M10, or to a replica of that level. Cc2 thus compensates indirectly, since
+its current enters c2 and reaches o1 through M10. The replica is a half circuit of two units at the
+density of M3, M9, M2 and M5, with its pair device on E2's own inp (vcm), so that its sink sees the
+tail's Vds. Between last ticks Cc2 is parked on it and already holds out less c2 when it is
+connected. The cascode holds c2 within 0.3 mV while E2's output moves by 0.3 V either way, and the
+replica lies within 0.45 mV of c2 at tt, ss_cold and ff_hot and at ss and ff with the other supply
+(scratch operating points of ota_e2 with its output set by a resistive inverter, inputs at vcm).
+The replica draws 2.2 uA at tt (``amps``, E2 34.9 uA against 32.7 uA).
+
+``comp_driver`` is made of kit cells like the other phase drivers: four delay steps, a NAND and a
+NOR of the last two steps, and two inverters. The switch pair to c2 (4 um each, equal widths for
+the gate edges' overlap charge) is on only while both steps are high, and the park pair (1 um) only
+while both are low, so the two never overlap. Cc2 leaves c2 after the summing plates open, and the
+park switch closes after that (``drivers``, tt, times after the control's edge):
+
+========================================  =========
+event (``drivers``, tt)                   time
+========================================  =========
+summing plates open                       0.69 ns
+Cc2 leaves c2                             1.20 ns
+park switch closes                        1.55 ns
+park switch opens (rising edge)           1.14 ns
+Cc2 connects to c2 (rising edge)          1.51 ns
+bus plates open                           2.00 ns
+========================================  =========
+
+The ``noise`` bench now takes each instant's switch state from the sequencer's controls of the tick
+that ends there, so the openings at the end of Ti are modelled with Cc2 connected. Before and after
+(``noise``, schematic, uV rms in band; before is the same bench at db562a0):
+
+==========================  ========  ========  ========  ========  ========  ========
+term                        tt        tt        ss_cold   ss_cold   ff_hot    ff_hot
+                            before    after     before    after     before    after
+==========================  ========  ========  ========  ========  ========  ========
+E1                          111.93    99.52     92.16     80.29     131.98    116.72
+E2                          84.59     66.83     71.98     56.39     98.99     76.80
+E3                          39.94     39.95     29.13     29.13     46.14     46.16
+E4                          114.41    113.03    90.08     88.28     132.95    131.29
+E5                          18.18     18.18     18.01     18.01     18.91     18.91
+OTAs, all                   186.28    170.51    151.53    136.35    217.67    198.11
+kT/C, all capacitors        123.28    123.28    112.16    112.16    138.91    138.91
+total                       223.38    210.40    188.52    176.56    258.22    241.96
+==========================  ========  ========  ========  ========  ========  ========
+
+Every kT/C term is unchanged. The estimate falls by 13 uV at tt and 16 uV at ff_hot and still
+misses 200 uV at both. On CD4_4 at the end of T4 (rms on the plate, same runs) E2's share falls from
+86.14 to 69.05 uV at tt and E1's from 82.49 to 65.72 uV, while E4's stays at 51 uV. That is 0.64 of
+the power, not the half that a doubled Cc would give to white noise alone. Which part of E2's noise
+is not filtered (flicker noise of the pair and loads, or noise above the switch's own band) has not
+been separated.
+
+The other benches after the change (extracted E1 slice for ``e1_loop`` and ``e1_settle``,
+schematic for ``amps``):
+
+==================================  ========  ========  ========  =============================
+figure                              tt        ss_cold   ff_hot    bench
+==================================  ========  ========  ========  =============================
+E2 margin in T1, Cc2 parked         82.22     81.82     81.91     ``amps``, deg
+E2 margin in T1, Cc2 connected      91.20     90.97     90.30     ``amps``, deg
+E2 GBW, Cc2 connected               1.61      1.17      2.16      ``amps``, MHz
+least margin of every amplifier     77.01     81.77     69.32     ``amps``, deg, as before
+E1 loop, least margin               73.52     76.54     70.39     ``e1_loop`` (T with the reset)
+E1 loop in T1, tick 5               77.08     94.24     76.20     ``e1_loop``, deg
+E1 loop in T1, tick 7               86.21     98.69     84.80     ``e1_loop``, deg
+E1 settling, worst phase            3.187     4.146     3.180     ``e1_settle``, us (T4, T1, T4)
+==================================  ========  ========  ========  =============================
+
+``e1_loop`` now also reads tick 7 of T1 to T4, where Cc2 is connected, and its least margin is
+unchanged (73.52 deg at tt before and after, ``e1_loop`` at db562a0). The settling figures compare
+with 3.19 us at tt (clean-clone CI run of 2be361b), 4.081 us at ss_cold and 3.176 us at ff_hot
+(section Leakage replicas on the summing nodes). In ``e1_settle`` the tick-7 state is held after the
+phase, so a kick from connecting Cc2 would count against the settling time. With the final replica
+E1's output moves by at most 0.22 mV during tick 7 (T1 at ff_hot, which includes the leakage drift
+of that tick), 0.08 mV at tt and 0.07 mV at ss_cold.
+
+The charge-equation figures of ``sections`` at tt (extracted E1 slice, frame 2, mV):
+
+=========================  ========  ========
+figure                     before    after
+=========================  ========  ========
+P0                         -0.169    -0.172
+P1                         -0.648    -0.704
+P2                         +0.320    +0.307
+P3                         +0.309    +0.309
+P4                         +0.207    +0.209
+largest residual change    -         0.007
+dc offset estimate         +0.128    +0.112
+=========================  ========  ========
+
+Connecting Cc2 therefore does not move E2's output at the sampling instant by anything the
+residuals show. P1 moves by 0.056 mV.
+
+Three design failures were met:
+
+* Cc2 first went onto o1 as a plain Miller capacitor, parked on a replica of M6 at its density. The
+  noise estimate fell to 208.58 uV at tt, but ``e1_settle`` failed at tt with 7.583 us in T1 and
+  6.856 us in T2: connecting Cc2 pushed E1's output 1.2 mV off in T1, and it returned only 1.3 us
+  later. o1 sat 4.4 mV above the replica with E2's output at vcm and moved 2 mV for every 100 mV of
+  output, since E2's second stage has a gain of only about 50 (scratch operating points, tt). E2's
+  output steps by about half of that difference, and E4, which integrates what CD4 passes to its
+  summing node, turns the short step into a slow error of the global loop. Cc2 was moved onto c2,
+  which the cascode holds nearly still.
+* The first replica of c2 was a stack of two diodes on a sink of two tail units. It sat 7.0 mV below
+  c2 at tt, because M5 runs at a lower Vds than its sink. A 15 um sink brought it to 0.73 mV at tt,
+  but it spread from -1.1 to +1.9 mV over the corners, and ``e1_settle`` failed at ff_hot with
+  6.755 us in T1 (a 0.52 mV kick). The half-circuit replica with its own pair device on inp gives
+  its sink the tail's Vds and needs no trimming.
+* In the first driver, Cc2 left c2 on the second delay step, 0.84 ns after the control's edge and
+  only 0.15 ns after the summing plates opened, whose drivers carry many more gates. One more delay step puts it
+  0.51 ns after them at tt (0.65 ns at ss_cold, 0.45 ns at ff_hot, ``drivers``).
+
+The noise row still misses 200 uV at tt (210.40 uV) and ff_hot (241.96 uV). The step, step_zero
+and leakage benches were not run. The new replica draws current in every tick, so the supply
+current of the step bench will rise by about 2 uA at tt. ``signoff run`` of the E1 slice
+configuration was not run, because no cell inside the slice changed, though its loop bench now
+also takes ``comp_driver``. ``ota_open`` and ``startup`` were run at tt only after their decks took
+E2's new ports (E2's DC gain 76.9 dB, GBW 3.10 MHz, bias start-up 1.67 us). No mismatch sample was
+run, so the replica's offset against c2 in silicon, about that of a pair of its devices, is not
+known.
