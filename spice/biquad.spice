@@ -26,7 +26,7 @@ xvcm_decap2 vcm vss cap_cmim w=58u l=58u
 xvcm_decap3 vcm vss cap_cmim w=58u l=58u
 xvcm_decap4 vcm vss cap_cmim w=58u l=58u
 
-* phase drivers: resets and hold open first, summing-node plates next, bus plates and E2's extra compensation last
+* phase drivers: resets and hold open first, summing-node plates next, then E2's extra compensation, bus plates last
 xdrive_c1_rst c1_rst_c c1_rst c1_rst_b vdd vss reset_driver
 xdrive_e2_rst e2_rst_c e2_rst e2_rst_b vdd vss reset_driver
 xdrive_e4_rst e4_rst_c e4_rst e4_rst_b vdd vss reset_driver
