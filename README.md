@@ -97,7 +97,7 @@ the specification; only its last line SIGNOFF PASS means signed off.
 | vcm | input | mid-rail, driven through 1 kOhm and decoupled on chip by 20 pF |
 | vin | input | analog input, arriving through 10 kOhm |
 | clk | input | 640 kHz master clock, 8 ticks a phase |
-| rst_n | input | clears the sequencer and every stored charge |
+| rst_n | input | clears the sequencer and every stored charge; after its release two frames run with E1 in unity gain, so the third frame is the first that computes |
 | vout | output | held output, updated once a frame at the end of T4, drives 5 pF |
 
 ## Files
