@@ -2149,3 +2149,83 @@ also takes ``comp_driver``. ``ota_open`` and ``startup`` were run at tt only aft
 E2's new ports (E2's DC gain 76.9 dB, GBW 3.10 MHz, bias start-up 1.67 us). No mismatch sample was
 run, so the replica's offset against c2 in silicon, about that of a pair of its devices, is not
 known.
+
+The reset release traced section by section
+-------------------------------------------
+
+E1's output at the end of each phase holds P_0 to P_4 of that frame, so a zero-input run gives,
+frame by frame, the residual of each section's recursion (1 + b D + c D^2) P_i = P_(i-1), taken
+with every state before frame 0 at zero. From frame 2 on the residuals are constant to a few
+microvolts, the charge that each section adds in every frame. In frames 0 and 1 they also carry
+what reset leaves in the memories, and replaying the ideal recursion with either part alone
+splits the drift of E1's level in T4 into the part that the release makes and the part that the
+settled residuals and P_0 make. ``step_zero`` now prints both (``release_drift_mv``,
+``settled_drift_mv``) and the settled residuals. On the zero-input runs of the clean-clone CI run
+of 68dc8ee (extracted slice; ff at 27 C from 6dd8f73) it reads as follows, with the settled
+residuals of sections 1 to 4 and the residuals of section 1 in frames 0 and 1 less its settled one:
+
+================  ========  ============  ============  ==========================  =============================
+run               drift     release part  settled part  settled residuals, mV       section 1, frames 0 and 1, mV
+================  ========  ============  ============  ==========================  =============================
+tt                0.871 mV  1.217 mV      0.896 mV      +0.64, +0.07, +0.30, -0.01  +13.2, -27.0
+ss_cold           0.822 mV  0.698 mV      0.853 mV      +0.40, 0.00, +0.15, -0.15   +9.0, -16.5
+ff_hot            1.823 mV  2.295 mV      1.465 mV      +1.30, +0.36, +0.58, -0.08  -13.1, -18.1
+ff_hot, 1.08 V    1.855 mV  0.532 mV      2.066 mV      +0.92, +0.35, +0.66, +0.32  +2.4, -8.6
+ff, 1.32 V, 27 C  4.187 mV  3.312 mV      0.885 mV      +1.00, -0.17, -0.15, -0.84  -13.6, -29.7
+================  ========  ============  ============  ==========================  =============================
+
+Sections 2 to 4 take residuals of about +8 mV and -8 mV in frames 0 and 1, which is a memory that
+starts about 0.4 mV away from the level that its own phase end leaves (times c = 19.6), and which
+nearly cancels over the two frames. Section 1's two residuals do not cancel, and with its Q of 3.6
+it rings through the other sections. Reset released every array at one edge (tick 2 of T), with
+E2 and E4 shorted, so each memory started with the charge of that edge instead of the charge of
+its own phase end, which every later frame repeats. The two parts nearly cancel at tt and ss_cold
+and add at ff_hot, and at ff and 27 C the release part alone is 3.3 mV.
+
+The sequencer was first given one clearing frame after reset, a normal frame in which C1 stays
+shorted from the release to tick 1 of the next T, so that E1 stays in unity gain, every P_i is
+zero, and each memory is cleared at its own phase end by its own switches. Reset itself is
+unchanged. One clearing frame made the drift worse at every corner (``signoff sim`` of ``step_zero``, extracted
+slice, f6b76d4): 1.809 mV at tt, 1.168 mV at ss_cold, 1.998 mV at ff_hot, 2.375 mV at ff_hot with
+1.08 V and 3.645 mV at ff and 27 C. The settled part did not move (0.899, 0.855, 1.471 and
+2.070 mV), but in frame 1 every section took a residual of one sign (-26.7, -10.3, -7.3 and
+-6.9 mV at tt). CD4_i keeps E2's first difference against CD2_i, and in the clearing frame
+CD2_i still held the charge of the release, so CD4_i took that difference instead of zero. The
+upward and downward steps at ff_hot read 0.834% and 1.714% with it.
+
+The sequencer therefore runs two clearing frames. CD1_i and CD2_i are cleared at their phase ends
+in the first, and in the second CD4_i takes E2's difference between two cleared levels. Frame 2
+is the first that computes, which is also the frame in which the step bench's step enters, so
+the bench's timing is unchanged and its output before the step is that of a cleared frame.
+
+With two clearing frames (``signoff sim`` of ``step_zero``, extracted slice, 548d6cb, which is the
+present circuit without E2's extra compensation):
+
+================  =================  ==================  ===================  ============  ============
+run               reset at one edge  one clearing frame  two clearing frames  release part  settled part
+================  =================  ==================  ===================  ============  ============
+tt                0.871 mV           1.809 mV            0.863 mV             0.221 mV      0.897 mV
+ss_cold           0.822 mV           1.168 mV            0.802 mV             0.176 mV      0.850 mV
+ff_hot            1.823 mV           1.998 mV            1.482 mV             0.596 mV      1.482 mV
+ff_hot, 1.08 V    1.855 mV           2.375 mV            2.094 mV             0.410 mV      2.070 mV
+ff, 1.32 V, 27 C  4.187 mV           3.645 mV            1.218 mV             0.473 mV      0.892 mV
+================  =================  ==================  ===================  ============  ============
+
+The first column is the clean-clone CI run of 68dc8ee (ff at 27 C: 6dd8f73). What is left of the
+release part (the last two columns are of the two-frame runs) is section 1's first two computing frames, whose residuals at ff_hot read -2.00 mV
+and -0.05 mV against +1.30 mV settled. The ringing at ff and 27 C is gone, and the worst drift
+over the runs falls from 4.19 mV to 2.09 mV. At tt and ss_cold the drift is now almost all the
+settled part, and at ff_hot with 1.08 V the two parts no longer happen to cancel, so it rises
+by 0.24 mV.
+
+What is left is the filter's step response to the charge that the sections add in every frame.
+The settled residuals at ff, 1.32 V are +1.30, +0.36, +0.58 and -0.08 mV at 70 C and +1.01, -0.18,
+-0.14 and -0.84 mV at 27 C (one-clearing-frame runs, f6b76d4; the settled part does not depend
+on the reset). Their difference, +0.30 to +0.76 mV a section, is what the floating plates leak in
+a frame at 70 C, and by itself it drifts the output by 2.30 mV (the recursion replayed with that
+difference alone). The opening charge changes far less over 43 K. So the drift at ff_hot is set
+by the leakage of the floating plates, which ``memory_leakage`` shows out of reach (section What
+memory_leakage would need at ff_hot), and a null of the opening charge that cancelled it at 70 C
+would leave 2 mV of the opposite sign at 27 C. ``drift_after_reset`` and
+``drift_after_reset_low_supply`` therefore stand as out of reach after three attempts: the
+leakage replicas on E1's summing node, those on E2's and E3's resets, and the clearing frames.
