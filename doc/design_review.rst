@@ -213,9 +213,13 @@ yet met or not yet built stands in the open-item list (``signoff/pending``).
      - major
      - The drift after reset is a row of its own at every corner, read from a zero-input run,
        because the half-sum of the step pair did not agree with it within 0.2 mV at ss_cold and
-       ff_hot; the offset rows say what the estimate leaves out.
-     - ``drift_after_reset`` and ``drift_after_reset_low_supply``; the zero-input mismatch run
-       (``make drift-mismatch``).
+       ff_hot; the offset rows say what the estimate leaves out. The zero-input run splits its
+       drift into the part that the reset release makes and the part that the settled charge of
+       every frame makes. Two clearing frames after reset remove most of the first (ff at 27 C
+       from 4.19 mV to 1.22 mV); the second, set at ff_hot by the floating plates' leakage, keeps
+       both drift rows out of reach (design notes, The reset release traced section by section).
+     - ``drift_after_reset`` and ``drift_after_reset_low_supply``, each with its three attempts;
+       the zero-input mismatch run (``make drift-mismatch``), not yet run on the present circuit.
    * - W4
      - The memories' kT/C was counted as kT CD.
      - moderate
