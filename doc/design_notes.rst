@@ -1966,8 +1966,9 @@ At ff and 27 C the off switches leak about ten times less than at 70 C, yet the 
 4.2 mV, so the drift at ff is made by charge that the switches leave when reset releases and the
 phases start, and at 70 C the leakage happens to cancel part of it. The replicas on E2's and E3's
 resets took about 8 pA off each of those nodes at 1.08 V, but the drift there did not fall
-(1.776 mV to 1.847 mV), so that leakage was not its cause either. The reset release has not been
-traced charge by charge. ff at 27 C lies inside the specified range, and no row holds it.
+(1.776 mV to 1.847 mV), so that leakage was not its cause either. The reset release is traced in
+the section The reset release traced section by section. ff at 27 C lies inside the specified
+range, and no row holds it.
 
 With the trim, the step pair reads (``signoff sim`` of ``step`` at df12939, extracted slice, the
 circuit with the replicas on E2's and E3's resets; before it, the clean-clone CI run of 2be361b):
