@@ -2151,6 +2151,12 @@ E2's new ports (E2's DC gain 76.9 dB, GBW 3.10 MHz, bias start-up 1.67 us). No m
 run, so the replica's offset against c2 in silicon, about that of a pair of its devices, is not
 known.
 
+Before the compensation was merged, the step pair was run at ff_hot, where the downward step has
+the least margin, on the circuit with one clearing frame after reset (``signoff sim`` of ``step``,
+extracted slice): the upward step read 0.786% and the downward 1.679% with the compensation
+(93c8581), against 0.834% and 1.714% without it (f6b76d4), and the supply current 149.7 uA
+against 146.5 uA.
+
 The reset release traced section by section
 -------------------------------------------
 
