@@ -2229,3 +2229,79 @@ memory_leakage would need at ff_hot), and a null of the opening charge that canc
 would leave 2 mV of the opposite sign at 27 C. ``drift_after_reset`` and
 ``drift_after_reset_low_supply`` therefore stand as out of reach after three attempts: the
 leakage replicas on E1's summing node, those on E2's and E3's resets, and the clearing frames.
+
+Sequencer bench and reset test
+------------------------------
+
+The sequencer is checked in Icarus by two benches in ``rtl/bench``, which ``benches/logic.py``
+compiles and runs as the command bench ``logic``. It prints ``failures`` and ``unknown_outputs``
+for the rows ``sequencer_bench`` and ``sequencer_reset``, and it stops with a nonzero exit when
+Icarus is missing, a bench does not compile or reach its end, a line is missing or garbled, or a
+bench checked fewer ticks or edges than its run holds.
+
+``sequencer_bench`` samples the control word in the middle of every tick and compares it with a
+timing table of its own, written out as one word for each tick of each phase rather than derived
+from the RTL or from ``benches/phases.py``. C1's short is added from the release up to tick 1 of
+T two frames on. The run is a power-up reset, six frames, a reset asserted in tick 5 of T2, a
+release, a reset asserted in tick 2 of T3 of the second clearing frame, a release and five
+frames, 535 ticks in all. Reset is asserted and released between clock edges. Every tick is also
+held to these rules, each of which counts as a failure of its own:
+
+=================  ==============================================================================
+rule               checked
+=================  ==============================================================================
+table              every control against the table, with C1 shorted in the clearing frames
+reset state        while rst_n is low, every array and reset closed, CIN's input plate on vcm,
+                   ``cin_vin``, ``hold`` and ``e2_comp`` low
+reset at once      1 ns after rst_n falls in the middle of a tick, the reset state
+plate              ``cin_vcm`` and ``cin_vin`` never together, in reset as well
+overlap            no ``e2_rst``, ``e4_rst``, ``e3_rst`` or ``c1_rst`` together with ``cin_vin``,
+                   ``s1`` to ``s4``, ``hold``, ``e2_comp``, or in T1 to T4 ``ci4_i`` and ``c3a``
+auto-zero          a ``ci4_i`` that opens after a tick of T opens into a tick with ``c1_rst`` and
+                   ``cin_vcm`` high
+own phase          ``s_i`` only in Ti, ``ci4_i`` only in Ti and T
+hold               ``hold`` only in T4
+e2_comp            ``e2_comp`` only in tick 7 of T1 to T4, and only with its section's arrays
+clearing           ``c1_rst`` high from the release up to tick 1 of T two frames on
+=================  ==============================================================================
+
+CI4_i and C3a are auto-zeroed in T with the resets closed, so in T only ``cin_vin`` counts as an
+evaluation control. In the clearing frames C1's short overlaps the arrays on purpose, so
+``c1_rst`` is left out of the overlap rule there. CIN's input plate is the only plate with two
+switches, so the plate rule has one pair. Two sections' arrays together are caught by the own
+phase rule. The step of the real-number model against the ideal response is not part of the
+bench, because the model does not exist yet.
+
+``sequencer_reset`` holds rst_n low from time zero, samples the outputs 1 ns after every clock
+edge from the first rising edge through the release and four frames after it (327 samples), and
+counts every output bit that is x or z. It starts at the first edge because rst_n that begins
+low has no falling edge in simulation, so the register is loaded only by the first clock edge.
+
+The planted fault ``tests/faults/e4_reset_overlap.patch`` holds E4's feedback short for ticks 1
+to 3 instead of 1 and 2, so E4 is still shorted in tick 3 of T1 to T4 when CD4_i connects to its
+summing node. It is entered as a ``[[fault]]`` that must fail ``spec:sequencer_bench``. The
+tests in ``tests/test_logic.py`` run the bench on the sequencer, on the patched copy and on
+copies with other slips (``benches/logic.py --rtl``, Icarus 13.0, at 3385c0d):
+
+=============================================  ==========  ===============
+sequencer                                      failures    unknown_outputs
+=============================================  ==========  ===============
+``rtl/sequencer.sv``                           0           0
+E4's short held into tick 3 (planted fault)    182         0
+``cin_vcm`` held to tick 6, with ``cin_vin``   42          0
+one clearing frame                             188         0
+reset taken at the clock edge only             2           0
+clearing count not reset                       471         288
+=============================================  ==========  ===============
+
+A synchronous reset is caught only by the reset at once rule, since the sequencer is otherwise
+clocked through the same states. The clearing count left out of the reset makes ``c1_rst`` x
+from the release on.
+
+One failure was met in the bench itself. Icarus returned an empty string from a function whose
+``return`` held a ``$sformatf`` call, so the failure lines named no phase and no s or ci4
+control. Each such function now assigns the text to a variable and returns that. Verilator's
+lint (``--lint-only --timing -Wall``) of both benches with the sequencer is clean, and
+``signoff validate`` reads the configuration with the new bench and fault. ``signoff sim`` and
+``signoff run`` were not run, so neither the rows nor the planted fault have been judged by
+signoff yet. The fault was checked by hand on a patched copy of the project.
