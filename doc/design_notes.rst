@@ -2312,3 +2312,9 @@ lint (``--lint-only --timing -Wall``) of both benches with the sequencer is clea
 ``signoff validate`` reads the configuration with the new bench and fault. ``signoff sim`` and
 ``signoff run`` were not run, so neither the rows nor the planted fault have been judged by
 signoff yet. The fault was checked by hand on a patched copy of the project.
+
+The clean-clone CI run of 63ef013, which adds E2's extra compensation to the two clearing frames,
+reads a drift of 0.865 mV at tt, 1.044 mV at ss_cold, 1.364 mV at ff_hot and 2.014 mV at ff_hot
+with 1.08 V (extracted slice). The release part stays at 0.21 to 0.60 mV, but the settled part at
+ss_cold rises from 0.850 mV to 1.080 mV, so the compensation changes the charge that E2 leaves in
+every frame there. That has not been traced.

@@ -26,32 +26,33 @@ at least 89.3 dB of attenuation from 2 kHz to 8 kHz, and every row is held to th
 
 ## Results
 
-Figures from one clean-clone CI run (`.ci/run`, `signoff run` on each configuration, commit 68dc8ee,
-114.6 minutes, with other simulations on the same cores for its first 70 minutes) at reltol 1e-4, with the E1 slice simulated from its extracted layout and every other
+Figures from one clean-clone CI run (`.ci/run`, `signoff run` on each configuration, commit 63ef013,
+104.2 minutes, with a few other simulations on the same cores) at reltol 1e-4, with the E1 slice simulated from its extracted layout and every other
 block from its schematic (xschem leaf cells with the hand-written SPICE above them). Nothing comes
 from the real-number model yet. `signoff/pending` lists every row that is not met, not measured or
 not built.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| step_typical, step_corners | 2% of step | 0.33% | 0.58% | 0.69% | `step`, upward step, extracted E1 slice |
-| step_negative (own row) | 2% of step | 0.53% | 0.58% | 1.75% | `step`, downward step, extracted E1 slice |
-| drift_after_reset (own row) | 1 mV | 0.87 mV | 0.82 mV | 1.82 mV | `step_zero`, zero input, extracted E1 slice |
-| drift_after_reset_low_supply (own row) | 1 mV | | | 1.86 mV at 1.08 V | `step_zero`, zero input, extracted E1 slice |
-| proportional part of the step error (printed) | - | 0.25% | 0.15% | 0.67% | `step`, half the difference of both steps less the ideal |
-| supply_current | 125 uA | 105.1 uA | 77.1 uA | 146.5 uA | `step`, extracted E1 slice, whole frames after the step (tt is the row) |
-| offset before the step (reported) | - | -0.55 mV | -0.06 mV | -2.19 mV | `step`, extracted E1 slice |
-| offset_estimate (own row) | +-1 mV | +0.13 mV | +0.60 mV | -1.18 mV | `sections`, extracted E1 slice |
-| offset_mismatch (own row) | +-1 mV | +0.09 to +0.22 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
-| memory_leakage (own row) | 0.25 fC | 0.237 fC | 0.046 fC | 2.317 fC | `leakage`, each plate at both ends of its range in a transient |
+| step_typical, step_corners | 2% of step | 0.51% | 0.71% | 0.59% | `step`, upward step, extracted E1 slice |
+| step_negative (own row) | 2% of step | 0.39% | 0.78% | 1.48% | `step`, downward step, extracted E1 slice |
+| drift_after_reset (own row) | 1 mV | 0.87 mV | 1.04 mV | 1.36 mV | `step_zero`, zero input, extracted E1 slice |
+| drift_after_reset_low_supply (own row) | 1 mV | | | 2.01 mV at 1.08 V | `step_zero`, zero input, extracted E1 slice |
+| proportional part of the step error (printed) | - | 0.25% | 0.15% | 0.66% | `step`, half the difference of both steps less the ideal |
+| supply_current | 125 uA | 107.3 uA | 78.6 uA | 149.7 uA | `step`, extracted E1 slice, whole frames after the step (tt is the row) |
+| offset before the step (reported) | - | -0.75 mV | -0.12 mV | -2.32 mV | `step`, extracted E1 slice |
+| offset_estimate (own row) | +-1 mV | +0.12 mV | +0.68 mV | -1.14 mV | `sections`, extracted E1 slice |
+| offset_mismatch (own row) | +-1 mV | +0.04 to +0.19 mV | - | - | `sections`, 8 fixed-seed mismatch samples, extracted E1 slice |
+| memory_leakage (own row) | 0.25 fC | 0.241 fC | 0.046 fC | 2.385 fC | `leakage`, each plate at both ends of its range in a transient |
 | summing_leakage, E1, E2 and E3 (own rows) | +-1 pA | +0.15 / +0.20 / +0.05 pA | +0.02 / +0.03 / +0.01 pA | +0.59 / +0.84 / +0.26 pA; at 1.08 V +0.10 / +0.19 / +0.10 pA | `summing_leakage`, schematic cells |
 | e1_phase_margin | 55 deg | 73.5 deg | 76.5 deg | 70.4 deg | `e1_loop`, extracted E1 slice |
-| e1_settling | 6 us | 3.19 us | 4.07 us | 3.18 us | `e1_settle`, extracted E1 slice, against the final value |
+| e1_settling | 6 us | 3.19 us | 4.15 us | 3.18 us | `e1_settle`, extracted E1 slice, against the final value |
 | amplifier_stability | 55 deg | | | 69.3 deg, least of every corner | `amps`, schematic |
-| noise (estimate) | 200 uV rms | 223 uV | 189 uV | 258 uV | `noise`, schematic |
+| noise (estimate) | 200 uV rms | 210 uV | 177 uV | 242 uV | `noise`, schematic |
 | e1_area (reported) | - | 122,170 um2 | | | `signoff run signoff/e1_slice.toml`, drawn layout |
 | model_agreement, f3db, stopband, thd | | not built | | | the real-number model is an open item |
-| sequencer bench, reset test, flow | | not built | | | open items |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | | | `logic`, Icarus, no corners; the model's step check inside it is an open item |
+| flow_violations, flow_setup_slack, flow_hold_slack | | not built | | | open items |
 
 E1's offset no longer reaches the output through CI4: CI4 is four capacitors, each auto-zeroed on
 E1's summing node while E1 is in unity gain in phase T. The switches on the summing nodes have no
@@ -106,7 +107,7 @@ the specification; only its last line SIGNOFF PASS means signed off.
 |---|---|
 | xschem/ | leaf cells: the OTAs E1 to E5, the bias, transmission gates, capacitor cells and arrays, track-and-hold, phase drivers |
 | spice/ | the levels above the leaves: e1_slice, core, biquad and the top vetmux_biquad |
-| rtl/ | the sequencer |
+| rtl/ | the sequencer, and its self-checking bench and reset test under rtl/bench/ |
 | model/ | the capacitor mapping with the ideal response, and the measurements the benches use |
 | benches/ | ngspice decks and the command benches (step, loop, settling) |
 | layout/ | the Magic script that draws the E1 slice (`make layout`) |
